@@ -15,10 +15,11 @@ C {iopin.sym} -300 -400 0 1 {name=p3 lab=outp}
 C {iopin.sym} 1900 -400 0 0 {name=p4 lab=outn}
 C {iopin.sym} -300 160 0 1 {name=p5 lab=vbias}
 C {iopin.sym} -300 -500 0 1 {name=p6 lab=vcc}
-C {iopin.sym} 800 240 0 0 {name=p7 lab=ve}
-C {iopin.sym} -300 300 0 1 {name=p8 lab=gnd}
-C {iopin.sym} 800 -460 0 0 {name=p9 lab=cb}
-C {iopin.sym} 3640 -200 0 0 {name=p10 lab=vcasc}
+C {iopin.sym} 600 120 0 0 {name=p7 lab=ve_p}
+C {iopin.sym} 1000 120 0 1 {name=p8 lab=ve_n}
+C {iopin.sym} -300 300 0 1 {name=p9 lab=gnd}
+C {iopin.sym} 800 -460 0 0 {name=p10 lab=cb}
+C {iopin.sym} 3640 -200 0 0 {name=p11 lab=vcasc}
 N -300 -500 2640 -500 {lab=vcc}
 N -300 300 4100 300 {lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 160 -300 0 0 {name=Qcb_p1 model=npn13G2 spiceprefix=X Nx=8}
@@ -30,16 +31,22 @@ N 500 -330 500 -400 {lab=outp}
 N -300 -400 180 -400 {lab=outp}
 N 180 -400 340 -400 {lab=outp}
 N 340 -400 500 -400 {lab=outp}
-N 140 -300 120 -300 {lab=cb}
-N 120 -300 120 -360 {lab=cb}
-N 300 -300 280 -300 {lab=cb}
-N 280 -300 280 -360 {lab=cb}
-N 460 -300 440 -300 {lab=cb}
-N 440 -300 440 -360 {lab=cb}
-N 120 -360 280 -360 {lab=cb}
-N 280 -360 440 -360 {lab=cb}
-N 440 -360 800 -360 {lab=cb}
-N 800 -460 800 -360 {lab=cb}
+N 140 -300 120 -300 {lab=cbb}
+N 120 -300 120 -360 {lab=cbb}
+N 300 -300 280 -300 {lab=cbb}
+N 280 -300 280 -360 {lab=cbb}
+N 460 -300 440 -300 {lab=cbb}
+N 440 -300 440 -360 {lab=cbb}
+N 120 -360 280 -360 {lab=cbb}
+N 280 -360 440 -360 {lab=cbb}
+N 440 -360 800 -360 {lab=cbb}
+C {lab_wire.sym} 620 -360 0 0 {name=l21 sig_type=std_logic lab=cbb}
+N 800 -460 800 -420 {lab=cb}
+C {sg13g2_pr/rppd.sym} 800 -390 0 0 {name=Rstop w=20u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {common-mode base stopper;
+the differential base current
+returns between the sides
+and never flows in it} 860 -490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -300 0 1 {name=l1 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 340 -300 0 1 {name=l2 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 500 -300 0 1 {name=l3 sig_type=std_logic lab=gnd}
@@ -52,15 +59,22 @@ C {lab_wire.sym} 260 -200 0 0 {name=l4 sig_type=std_logic lab=mid_p}
 N 340 -200 340 -120 {lab=mid_p}
 T {three Nx = 8 a side,
 24 emitters like the CE units} 0 -480 0 0 0.2 0.2 {}
-C {aux_unit.sym} 340 -60 0 0 {name=xunit_p[23:0]}
+C {aux_unit.sym} 340 -60 0 0 {name=xunit_p[23:0] lfeed=5u}
 N -300 -60 280 -60 {lab=inp}
 N 320 0 320 160 {lab=vbias}
-N 360 0 360 120 {lab=ve}
-N 360 120 800 120 {lab=ve}
+N 360 0 360 120 {lab=ve_p}
+N 360 120 600 120 {lab=ve_p}
+T {each side's emitters on
+their own pin, for the
+per-side wiring estimate
+above} 640 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -60 0 1 {name=l5 sig_type=std_logic lab=gnd}
 T {24 units a side, 18 mA fundamental
 at 2 mA peak each, separate
 instances for their own mismatch} -280 -30 0 0 0.2 0.2 {}
+T {feed 5 um long, about 2.7 kohm,
+so the full-drive base current
+moves a unit's base under 5 mV} -280 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1440 -300 0 1 {name=Qcb_n1 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} 1280 -300 0 1 {name=Qcb_n2 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} 1120 -300 0 1 {name=Qcb_n3 model=npn13G2 spiceprefix=X Nx=8}
@@ -70,15 +84,15 @@ N 1100 -330 1100 -400 {lab=outn}
 N 1100 -400 1260 -400 {lab=outn}
 N 1260 -400 1420 -400 {lab=outn}
 N 1420 -400 1900 -400 {lab=outn}
-N 1460 -300 1480 -300 {lab=cb}
-N 1480 -300 1480 -360 {lab=cb}
-N 1300 -300 1320 -300 {lab=cb}
-N 1320 -300 1320 -360 {lab=cb}
-N 1140 -300 1160 -300 {lab=cb}
-N 1160 -300 1160 -360 {lab=cb}
-N 800 -360 1160 -360 {lab=cb}
-N 1160 -360 1320 -360 {lab=cb}
-N 1320 -360 1480 -360 {lab=cb}
+N 1460 -300 1480 -300 {lab=cbb}
+N 1480 -300 1480 -360 {lab=cbb}
+N 1300 -300 1320 -300 {lab=cbb}
+N 1320 -300 1320 -360 {lab=cbb}
+N 1140 -300 1160 -300 {lab=cbb}
+N 1160 -300 1160 -360 {lab=cbb}
+N 800 -360 1160 -360 {lab=cbb}
+N 1160 -360 1320 -360 {lab=cbb}
+N 1320 -360 1480 -360 {lab=cbb}
 C {lab_pin.sym} 1420 -300 0 0 {name=l6 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1260 -300 0 0 {name=l7 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1100 -300 0 0 {name=l8 sig_type=std_logic lab=gnd}
@@ -89,13 +103,12 @@ N 1100 -200 1260 -200 {lab=mid_n}
 N 1260 -200 1420 -200 {lab=mid_n}
 C {lab_wire.sym} 1340 -200 0 0 {name=l9 sig_type=std_logic lab=mid_n}
 N 1260 -200 1260 -120 {lab=mid_n}
-C {aux_unit.sym} 1260 -60 0 1 {name=xunit_n[23:0]}
+C {aux_unit.sym} 1260 -60 0 1 {name=xunit_n[23:0] lfeed=5u}
 N 1320 -60 1900 -60 {lab=inn}
 N 1280 0 1280 160 {lab=vbias}
-N 1240 0 1240 120 {lab=ve}
-N 1240 120 800 120 {lab=ve}
+N 1240 0 1240 120 {lab=ve_n}
+N 1240 120 1000 120 {lab=ve_n}
 C {lab_pin.sym} 1200 -60 0 0 {name=l10 sig_type=std_logic lab=gnd}
-N 800 120 800 240 {lab=ve}
 N -300 160 -200 160 {lab=vbias}
 N -200 160 320 160 {lab=vbias}
 N 320 160 1280 160 {lab=vbias}
@@ -155,12 +168,16 @@ for the CB bases} 3310 -170 0 0 0.2 0.2 {}
 T {about 5 ohm, damps the
 bypass against the base
 wiring inductance} 3310 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 -140 0 0 {name=Ccasc_direct model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 3500 -140 0 0 {name=Ccasc_direct model=cap_rfcmim w=12u l=12u wfeed=5u spiceprefix=X}
 N 3500 -200 3500 -170 {lab=vcasc}
-N 3500 -110 3500 300 {lab=gnd}
+N 3500 -110 3500 -90 {lab=gnd}
+N 3500 -90 3500 300 {lab=gnd}
+N 3470 -140 3470 -90 {lab=gnd}
+N 3470 -90 3500 -90 {lab=gnd}
 T {undamped 220 fF for the
 even harmonics of the
-CB base current} 3610 -160 0 0 0.2 0.2 {}
+CB base current, RF MIM
+for its feed inductance} 3610 -160 0 0 0.2 0.2 {}
 C {capa.sym} 3800 250 0 0 {name=Cw_mid_p value=6f m=1 lvs_ignore=open}
 C {capa.sym} 3860 250 0 0 {name=Cw_out_p value=6f m=1 lvs_ignore=open}
 C {capa.sym} 3920 250 0 0 {name=Cw_mid_n value=6f m=1 lvs_ignore=open}

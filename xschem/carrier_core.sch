@@ -15,40 +15,51 @@ C {iopin.sym} 2100 -160 0 0 {name=p2 lab=inn}
 C {iopin.sym} -300 -500 0 1 {name=p3 lab=outp}
 C {iopin.sym} 2100 -500 0 0 {name=p4 lab=outn}
 C {iopin.sym} -300 -600 0 1 {name=p5 lab=vcc}
-C {iopin.sym} 900 160 0 0 {name=p6 lab=ve}
-C {iopin.sym} -300 260 0 1 {name=p7 lab=gnd}
-C {iopin.sym} 2300 -200 0 1 {name=p8 lab=en}
-C {iopin.sym} 900 -540 0 0 {name=p9 lab=cb}
-C {iopin.sym} 4940 -200 0 0 {name=p10 lab=vcasc}
+C {iopin.sym} 600 0 0 0 {name=p6 lab=ve_p}
+C {iopin.sym} 1200 0 0 1 {name=p7 lab=ve_n}
+C {iopin.sym} -300 260 0 1 {name=p8 lab=gnd}
+C {iopin.sym} 2300 -200 0 1 {name=p9 lab=en}
+C {iopin.sym} 900 -540 0 0 {name=p10 lab=cb}
+C {iopin.sym} 4940 -200 0 0 {name=p11 lab=vcasc}
 N -300 -600 3940 -600 {lab=vcc}
 N -300 260 5400 260 {lab=gnd}
 N -300 -160 -210 -160 {lab=inp}
-C {sg13g2_pr/cap_cmim.sym} -180 -160 3 0 {name=Cin_p model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} -180 -160 1 0 {name=Cin_p model=cap_rfcmim w=10.5u l=10.5u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} -180 -190 0 0 {name=l39 sig_type=std_logic lab=gnd}
 N -150 -160 -100 -160 {lab=stab_p}
 C {lab_wire.sym} -130 -160 0 0 {name=l1 sig_type=std_logic lab=stab_p}
 N -100 -160 -70 -160 {lab=stab_p}
 N -100 -160 -100 -240 {lab=stab_p}
 N -100 -240 -70 -240 {lab=stab_p}
 C {sg13g2_pr/rppd.sym} -40 -160 3 0 {name=Rstab_p w=4u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -40 -240 3 0 {name=Cstab_p model=cap_cmim w=9.75u l=9.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} -40 -240 1 0 {name=Cstab_p model=cap_rfcmim w=9.5u l=9.5u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} -40 -270 0 0 {name=l40 sig_type=std_logic lab=gnd}
 N -10 -160 20 -160 {lab=base_p}
 N -10 -240 20 -240 {lab=base_p}
 N 20 -240 20 -160 {lab=base_p}
 N 20 -160 60 -160 {lab=base_p}
-N 60 -160 160 -160 {lab=base_p}
+N 60 -160 110 -160 {lab=base_p}
+N 110 -160 160 -160 {lab=base_p}
 N 160 -160 320 -160 {lab=base_p}
-C {lab_wire.sym} 110 -160 0 0 {name=l2 sig_type=std_logic lab=base_p}
-T {DC block, 200 fF} -290 -130 0 0 0.2 0.2 {}
+C {lab_wire.sym} 135 -160 0 0 {name=l2 sig_type=std_logic lab=base_p}
+T {DC block, 167 fF} -290 -130 0 0 0.2 0.2 {}
 T {about 600 ohm, RC
 stabilisation} -90 -130 0 0 0.2 0.2 {}
-T {143 fF, bypasses
+T {137 fF, bypasses
 Rstab at 79 GHz} -110 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 -20 2 0 {name=Rfeed_p w=1u l=5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 -20 2 0 {name=Rfeed_p w=1u l=2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 60 -160 60 -50 {lab=base_p}
 N 60 10 60 100 {lab=bias}
-T {about 1.4 kohm, high
-against the base
-impedance} 80 -60 0 0 0.2 0.2 {}
+T {low feed, so the base moves
+under 5 mV at full drive;
+the mirror loop holds
+the DC} -150 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 110 -20 0 0 {name=Rsense_p w=0.5u l=10u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 110 -160 110 -50 {lab=base_p}
+N 110 10 110 50 {lab=ref_base}
+N 110 50 1690 50 {lab=ref_base}
+C {lab_wire.sym} 1000 50 0 0 {name=l44 sig_type=std_logic lab=ref_base}
+T {about 5.3 kohm each} 120 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=Qce_p1 model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 360 -100 0 0 {name=Qce_p2 model=npn13G2 spiceprefix=X Nx=10}
 N 180 -100 160 -100 {lab=base_p}
@@ -57,10 +68,14 @@ N 340 -100 320 -100 {lab=base_p}
 N 320 -100 320 -160 {lab=base_p}
 C {lab_pin.sym} 220 -100 0 1 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 -100 0 1 {name=l4 sig_type=std_logic lab=gnd}
-N 220 -70 220 0 {lab=ve}
-N 380 -70 380 0 {lab=ve}
-N 220 0 380 0 {lab=ve}
-N 380 0 900 0 {lab=ve}
+N 220 -70 220 0 {lab=ve_p}
+N 380 -70 380 0 {lab=ve_p}
+N 220 0 380 0 {lab=ve_p}
+N 380 0 600 0 {lab=ve_p}
+T {each side's emitters on
+their own pin, for the
+per-side wiring estimate
+above} 640 -60 0 0 0.2 0.2 {}
 N 220 -130 220 -300 {lab=mid_p}
 N 380 -130 380 -300 {lab=mid_p}
 N 220 -300 380 -300 {lab=mid_p}
@@ -75,36 +90,49 @@ N 220 -430 220 -500 {lab=outp}
 N 380 -430 380 -500 {lab=outp}
 N -300 -500 220 -500 {lab=outp}
 N 220 -500 380 -500 {lab=outp}
-N 180 -400 160 -400 {lab=cb}
-N 160 -400 160 -460 {lab=cb}
-N 340 -400 320 -400 {lab=cb}
-N 320 -400 320 -460 {lab=cb}
-N 160 -460 320 -460 {lab=cb}
-N 320 -460 900 -460 {lab=cb}
-N 900 -540 900 -460 {lab=cb}
+N 180 -400 160 -400 {lab=cbb}
+N 160 -400 160 -460 {lab=cbb}
+N 340 -400 320 -400 {lab=cbb}
+N 320 -400 320 -460 {lab=cbb}
+N 160 -460 320 -460 {lab=cbb}
+N 320 -460 900 -460 {lab=cbb}
+C {lab_wire.sym} 600 -460 0 0 {name=l43 sig_type=std_logic lab=cbb}
+N 900 -540 900 -520 {lab=cb}
+C {sg13g2_pr/rppd.sym} 900 -490 0 0 {name=Rstop w=20u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {common-mode base stopper;
+the differential base current
+returns between the sides
+and never flows in it} 1020 -570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -400 0 1 {name=l6 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 -400 0 1 {name=l7 sig_type=std_logic lab=gnd}
 T {two Nx = 10,
 like the CE group} 470 -420 0 0 0.2 0.2 {}
 N 2100 -160 2010 -160 {lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 1980 -160 1 0 {name=Cin_n model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1980 -160 3 1 {name=Cin_n model=cap_rfcmim w=10.5u l=10.5u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 1980 -190 0 1 {name=l41 sig_type=std_logic lab=gnd}
 N 1950 -160 1900 -160 {lab=stab_n}
 C {lab_wire.sym} 1930 -160 0 0 {name=l8 sig_type=std_logic lab=stab_n}
 N 1900 -160 1870 -160 {lab=stab_n}
 N 1900 -160 1900 -240 {lab=stab_n}
 N 1900 -240 1870 -240 {lab=stab_n}
 C {sg13g2_pr/rppd.sym} 1840 -160 1 0 {name=Rstab_n w=4u l=9u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1840 -240 1 0 {name=Cstab_n model=cap_cmim w=9.75u l=9.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1840 -240 3 1 {name=Cstab_n model=cap_rfcmim w=9.5u l=9.5u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 1840 -270 0 1 {name=l42 sig_type=std_logic lab=gnd}
 N 1810 -160 1780 -160 {lab=base_n}
 N 1810 -240 1780 -240 {lab=base_n}
 N 1780 -240 1780 -160 {lab=base_n}
 N 1780 -160 1740 -160 {lab=base_n}
-N 1740 -160 1640 -160 {lab=base_n}
+N 1740 -160 1690 -160 {lab=base_n}
+N 1690 -160 1640 -160 {lab=base_n}
 N 1640 -160 1480 -160 {lab=base_n}
 C {lab_wire.sym} 1710 -160 0 0 {name=l9 sig_type=std_logic lab=base_n}
-C {sg13g2_pr/rppd.sym} 1740 -20 2 0 {name=Rfeed_n w=1u l=5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1740 -20 2 0 {name=Rfeed_n w=1u l=2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1740 -160 1740 -50 {lab=base_n}
 N 1740 10 1740 100 {lab=bias}
+C {sg13g2_pr/rppd.sym} 1690 -20 0 1 {name=Rsense_n w=0.5u l=10u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 1690 -160 1690 -50 {lab=base_n}
+N 1690 10 1690 50 {lab=ref_base}
+N 1690 50 2880 50 {lab=ref_base}
 C {sg13g2_pr/npn13G2.sym} 1600 -100 0 1 {name=Qce_n1 model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 1440 -100 0 1 {name=Qce_n2 model=npn13G2 spiceprefix=X Nx=10}
 N 1620 -100 1640 -100 {lab=base_n}
@@ -113,11 +141,10 @@ N 1460 -100 1480 -100 {lab=base_n}
 N 1480 -100 1480 -160 {lab=base_n}
 C {lab_pin.sym} 1580 -100 0 0 {name=l10 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1420 -100 0 0 {name=l11 sig_type=std_logic lab=gnd}
-N 1580 -70 1580 0 {lab=ve}
-N 1420 -70 1420 0 {lab=ve}
-N 1580 0 1420 0 {lab=ve}
-N 1420 0 900 0 {lab=ve}
-N 900 0 900 160 {lab=ve}
+N 1580 -70 1580 0 {lab=ve_n}
+N 1420 -70 1420 0 {lab=ve_n}
+N 1580 0 1420 0 {lab=ve_n}
+N 1420 0 1200 0 {lab=ve_n}
 N 1580 -130 1580 -300 {lab=mid_n}
 N 1420 -130 1420 -300 {lab=mid_n}
 N 1580 -300 1420 -300 {lab=mid_n}
@@ -130,12 +157,12 @@ N 1580 -430 1580 -500 {lab=outn}
 N 1420 -430 1420 -500 {lab=outn}
 N 2100 -500 1580 -500 {lab=outn}
 N 1580 -500 1420 -500 {lab=outn}
-N 1620 -400 1640 -400 {lab=cb}
-N 1640 -400 1640 -460 {lab=cb}
-N 1460 -400 1480 -400 {lab=cb}
-N 1480 -400 1480 -460 {lab=cb}
-N 1640 -460 1480 -460 {lab=cb}
-N 1480 -460 900 -460 {lab=cb}
+N 1620 -400 1640 -400 {lab=cbb}
+N 1640 -400 1640 -460 {lab=cbb}
+N 1460 -400 1480 -400 {lab=cbb}
+N 1480 -400 1480 -460 {lab=cbb}
+N 1640 -460 1480 -460 {lab=cbb}
+N 1480 -460 900 -460 {lab=cbb}
 C {lab_pin.sym} 1580 -400 0 0 {name=l13 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1420 -400 0 0 {name=l14 sig_type=std_logic lab=gnd}
 N 60 100 1740 100 {lab=bias}
@@ -164,13 +191,13 @@ N 2580 -330 2580 -380 {lab=ref}
 N 2580 -380 2800 -380 {lab=ref}
 T {pulls ref low
 when en is low} 2590 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 -540 0 0 {name=Rref_ppd w=2u l=3.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -540 0 0 {name=Rref_ppd w=2u l=4.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2800 -600 2800 -570 {lab=vcc}
 N 2800 -510 2800 -480 {lab=ref_mid}
 C {lab_pin.sym} 2800 -500 0 0 {name=l21 sig_type=std_logic lab=ref_mid}
 C {sg13g2_pr/rhigh.sym} 2800 -450 0 0 {name=Rref_high w=2u l=1.0u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-T {rppd share of the
-reference resistor} 2620 -580 0 0 0.2 0.2 {}
+T {about 620 ohm, rppd share
+of the reference resistor} 2620 -580 0 0 0.2 0.2 {}
 T {rhigh share raises
 the current when hot} 2910 -480 0 0 0.2 0.2 {}
 N 2800 -420 2800 -400 {lab=ref}
@@ -183,14 +210,18 @@ C {lab_pin.sym} 2800 -240 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2800 -300 0 0 {name=l24 sig_type=std_logic lab=gnd}
 T {one emitter
 against 20 a side} 2660 -250 0 0 0.2 0.2 {}
-N 2840 -300 2870 -300 {lab=ref_base}
+N 2840 -300 2880 -300 {lab=ref_base}
 C {lab_wire.sym} 2850 -300 0 0 {name=l25 sig_type=std_logic lab=ref_base}
-C {sg13g2_pr/rppd.sym} 2900 -300 1 0 {name=Rref_feed w=1u l=100u model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 2930 -300 2960 -300 {lab=bias}
-N 2960 -300 2960 -200 {lab=bias}
+N 2880 -300 2880 -180 {lab=ref_base}
+N 2880 -180 2880 50 {lab=ref_base}
+C {sg13g2_pr/cap_cmim.sym} 2850 -180 1 0 {name=Csense model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+N 2820 -180 2800 -180 {lab=gnd}
+N 2800 -240 2800 -180 {lab=gnd}
+T {Qref senses the CE bases,
+so the loop holds their DC
+level under drive; Csense
+sets the dominant pole} 2680 -140 0 0 0.2 0.2 {}
 N 2960 -200 2960 100 {lab=bias}
-T {20x the side feed,
-equal drop} 2860 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3100 -400 0 0 {name=Qbuffer model=npn13G2 spiceprefix=X Nx=1}
 N 2800 -400 3080 -400 {lab=ref}
 N 3120 -430 3120 -600 {lab=vcc}
@@ -267,12 +298,16 @@ for the CB bases} 4610 -170 0 0 0.2 0.2 {}
 T {about 5 ohm, damps the
 bypass against the base
 wiring inductance} 4610 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 -140 0 0 {name=Ccasc_direct model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 4800 -140 0 0 {name=Ccasc_direct model=cap_rfcmim w=12u l=12u wfeed=5u spiceprefix=X}
 N 4800 -200 4800 -170 {lab=vcasc}
-N 4800 -110 4800 260 {lab=gnd}
+N 4800 -110 4800 -90 {lab=gnd}
+N 4800 -90 4800 260 {lab=gnd}
+N 4770 -140 4770 -90 {lab=gnd}
+N 4770 -90 4800 -90 {lab=gnd}
 T {undamped 220 fF for the
 even harmonics of the
-CB base current} 4910 -160 0 0 0.2 0.2 {}
+CB base current, RF MIM
+for its feed inductance} 4910 -160 0 0 0.2 0.2 {}
 C {capa.sym} 5100 210 0 0 {name=Cw_mid_p value=4f m=1 lvs_ignore=open}
 C {capa.sym} 5160 210 0 0 {name=Cw_out_p value=6f m=1 lvs_ignore=open}
 C {capa.sym} 5220 210 0 0 {name=Cw_mid_n value=4f m=1 lvs_ignore=open}

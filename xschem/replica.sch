@@ -54,12 +54,13 @@ N 300 100 820 100 {lab=sense}
 N 500 -190 500 140 {lab=ref}
 N 500 140 500 200 {lab=ref}
 N 500 140 820 140 {lab=ref}
-C {replica_unit.sym} 100 100 0 0 {name=xunit[11:0]}
+C {replica_unit.sym} 100 100 0 0 {name=xunit[11:0] lfeed=5u}
 N -200 100 40 100 {lab=vbias}
 N 100 160 100 300 {lab=gnd}
 N 140 160 140 300 {lab=gnd}
 T {12 units, copies of the auxiliary's
-unit: 12 of its 48, so I_r = I_AQ / 4} -180 210 0 0 0.2 0.2 {}
+unit: 12 of its 48, so I_r = I_AQ / 4,
+feed 5 um long as in the auxiliary} -180 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 230 0 0 {name=Rsense w=1u l=142u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 500 230 0 0 {name=Rref w=1u l=149.1u model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 300 260 300 300 {lab=gnd}
