@@ -45,18 +45,32 @@ class Hierarchy:
         auxiliary = instances(subckts, "doherty", "aux_core")
         if len(carrier) != 1 or len(auxiliary) != 1:
             raise NetlistError("doherty must hold one carrier_core and one aux_core")
-        # the cascode bases are the cb ports (carrier_core and aux_core port 9)
-        self.cascode_bases = [f"{doherty}.{carrier[0][1][8]}", f"{doherty}.{auxiliary[0][1][8]}"]
+        leaves = read_subckts(ROOT / "build" / "xschem" / "carrier_core.spice")
+        leaves.update(read_subckts(ROOT / "build" / "xschem" / "aux_core.spice"))
 
-        # carrier_core ports: inp inn outp outn vcc ve gnd en cb vcasc
-        carrier_out = carrier[0][1][2:4]
+        def port(cell, instance, name):
+            return instance[1][leaves[cell][0].index(name)]
+
+        self.cascode_bases = [f"{doherty}.{port('carrier_core', carrier[0], 'cb')}",
+                              f"{doherty}.{port('aux_core', auxiliary[0], 'cb')}"]
+
+        carrier_out = [port("carrier_core", carrier[0], name) for name in ("outp", "outn")]
         self.carrier_nodes = [f"{doherty}.{node}" for node in carrier_out]
         self.carrier_currents = [self._currents_into(subckts, doherty, node, carrier[0][0])
                                  for node in carrier_out]
 
-        # aux_core ports: inp inn outp outn vbias vcc ve gnd cb vcasc
-        aux_ve = auxiliary[0][1][6]
-        self.aux_emitter = self._currents_into(subckts, doherty, aux_ve, auxiliary[0][0])
+        # Both sides' emitter wiring joins in one shared return element to gnd,
+        # whose current is the auxiliary's whole emitter current.
+        aux_ve = {port("aux_core", auxiliary[0], name) for name in ("ve_p", "ve_n")}
+        shared = {node for name, nodes, cell in subckts["doherty"][1]
+                  if cell == "lq" and aux_ve & set(nodes) for node in nodes} - aux_ve
+        returns = [(name, nodes, cell) for name, nodes, cell in subckts["doherty"][1]
+                   if cell == "lq" and set(nodes) == shared | {"gnd"}]
+        if len(shared) != 1 or len(returns) != 1:
+            raise NetlistError("cannot find the auxiliary's shared emitter return")
+        name, nodes, cell = returns[0]
+        resistor, sign = self._series_resistor(subckts, cell, nodes.index("gnd") ^ 1)
+        self.aux_emitter = [(f"@r.{doherty}.{name}.{resistor}[i]", sign)]
 
     @staticmethod
     def _series_resistor(subckts, cell, port):

@@ -17,8 +17,8 @@ Xwil_p split_p car_in_p aux_split_p gnd wilkinson
 Xwil_n split_n car_in_n aux_split_n gnd wilkinson
 
 * CARRIER INPUT
-Xmatch_car_p car_in_p car_wire_p gnd inmatch ls=83p cp=91f
-Xmatch_car_n car_in_n car_wire_n gnd inmatch ls=83p cp=91f
+Xmatch_car_p car_in_p car_wire_p gnd inmatch ls=60p cp=91f
+Xmatch_car_n car_in_n car_wire_n gnd inmatch ls=60p cp=91f
 Xlb_car_p car_wire_p car_base_p lq l=20p     $ base wiring estimate
 Xlb_car_n car_wire_n car_base_n lq l=20p     $ base wiring estimate
 
@@ -27,16 +27,22 @@ Xlb_car_n car_wire_n car_base_n lq l=20p     $ base wiring estimate
 * carrier load, because the core phases differ from the ideal inverter case.
 Xoffset_in_p aux_split_p aux_in_p gnd piline z0=50 deg=60
 Xoffset_in_n aux_split_n aux_in_n gnd piline z0=50 deg=60
-Xmatch_aux_p aux_in_p aux_wire_p gnd inmatch ls=42p cp=119f
-Xmatch_aux_n aux_in_n aux_wire_n gnd inmatch ls=42p cp=119f
+Xmatch_aux_p aux_in_p aux_wire_p gnd inmatch ls=30p cp=119f
+Xmatch_aux_n aux_in_n aux_wire_n gnd inmatch ls=30p cp=119f
 Xlb_aux_p aux_wire_p aux_base_p lq l=20p     $ base wiring estimate
 Xlb_aux_n aux_wire_n aux_base_n lq l=20p     $ base wiring estimate
 
 * CORES
-Xcar car_base_p car_base_n car_p car_n vcc car_ve gnd en car_cb car_vcasc carrier_core
-Xaux aux_base_p aux_base_n aux_p aux_n vbias vcc aux_ve gnd aux_cb aux_vcasc aux_core
-Xle_car car_ve gnd lq l=8p                   $ emitter wiring estimate
-Xle_aux aux_ve gnd lq l=8p                   $ emitter wiring estimate
+Xcar car_base_p car_base_n car_p car_n vcc car_ve_p car_ve_n gnd en car_cb car_vcasc carrier_core
+Xaux aux_base_p aux_base_n aux_p aux_n vbias vcc aux_ve_p aux_ve_n gnd aux_cb aux_vcasc aux_core
+* The p and n groups of each core face each other across one emitter bar, so a
+* side reaches the differential ground through about 4 um of wide strap.
+Xle_car_p car_ve_p car_ve lq l=1p             $ emitter wiring estimate, side p
+Xle_car_n car_ve_n car_ve lq l=1p             $ emitter wiring estimate, side n
+Xle_car car_ve gnd lq l=8p                   $ shared emitter return estimate
+Xle_aux_p aux_ve_p aux_ve lq l=1p             $ emitter wiring estimate, side p
+Xle_aux_n aux_ve_n aux_ve lq l=1p             $ emitter wiring estimate, side n
+Xle_aux aux_ve gnd lq l=8p                   $ shared emitter return estimate
 Xlcb_car car_vcasc car_cb lq l=10p           $ cascode-base wiring estimate
 Xlcb_aux aux_vcasc aux_cb lq l=10p           $ cascode-base wiring estimate
 
@@ -47,8 +53,8 @@ Xls_car vcc feed_car lq l=6p                 $ supply wiring estimate
 Xls_aux vcc feed_aux lq l=6p                 $ supply wiring estimate
 
 * OUTPUT COMBINER
-Xinv_p car_p node_a_p feed_car gnd inverter lfeed=200p cinv=5f
-Xinv_n car_n node_a_n feed_car gnd inverter lfeed=200p cinv=5f
+Xinv_p car_p node_a_p feed_car gnd inverter lfeed=240p cinv=5f
+Xinv_n car_n node_a_n feed_car gnd inverter lfeed=240p cinv=5f
 Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=62p deg=10
 Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=62p deg=10
 Xtr_p node_a_p rf_outp gnd transformer

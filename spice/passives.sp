@@ -77,6 +77,6 @@ Xline aux node_a gnd piline z0=50 deg={deg}
 Xca node_a gnd cq c=96.9f
 Xl node_a out_l lq l=71.3p
 Xcb out_l gnd cq c=56.9f
-Xblock out_l out cap_cmim w=30u l=30u
+Xblock out out_l gnd cap_rfcmim w=15u l=15u wfeed=10u
 Xbleed out gnd gnd rppd w=0.5u l=10u
 .ends transformer

@@ -60,8 +60,8 @@ N 110 10 110 50 {lab=ref_base}
 N 110 50 1690 50 {lab=ref_base}
 C {lab_wire.sym} 1000 50 0 0 {name=l44 sig_type=std_logic lab=ref_base}
 T {about 5.3 kohm each} 120 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=Qce_p1 model=npn13G2 spiceprefix=X Nx=10}
-C {sg13g2_pr/npn13G2.sym} 360 -100 0 0 {name=Qce_p2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=Qce_p1 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 360 -100 0 0 {name=Qce_p2 model=npn13G2 spiceprefix=X Nx=8}
 N 180 -100 160 -100 {lab=base_p}
 N 160 -100 160 -160 {lab=base_p}
 N 340 -100 320 -100 {lab=base_p}
@@ -80,10 +80,10 @@ N 220 -130 220 -300 {lab=mid_p}
 N 380 -130 380 -300 {lab=mid_p}
 N 220 -300 380 -300 {lab=mid_p}
 C {lab_wire.sym} 300 -300 0 0 {name=l5 sig_type=std_logic lab=mid_p}
-T {two Nx = 10 a side, 20 emitters,
-18 mA fundamental at 2 mA peak each} 470 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=Qcb_p1 model=npn13G2 spiceprefix=X Nx=10}
-C {sg13g2_pr/npn13G2.sym} 360 -400 0 0 {name=Qcb_p2 model=npn13G2 spiceprefix=X Nx=10}
+T {two Nx = 8 a side, 16 emitters at
+0.65 mA each, nearer peak fT; Psat as with 20} 470 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=Qcb_p1 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 360 -400 0 0 {name=Qcb_p2 model=npn13G2 spiceprefix=X Nx=8}
 N 220 -370 220 -300 {lab=mid_p}
 N 380 -370 380 -300 {lab=mid_p}
 N 220 -430 220 -500 {lab=outp}
@@ -105,7 +105,7 @@ returns between the sides
 and never flows in it} 1020 -570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -400 0 1 {name=l6 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 -400 0 1 {name=l7 sig_type=std_logic lab=gnd}
-T {two Nx = 10,
+T {two Nx = 8,
 like the CE group} 470 -420 0 0 0.2 0.2 {}
 N 2100 -160 2010 -160 {lab=inn}
 C {sg13g2_pr/cap_rfcmim.sym} 1980 -160 3 1 {name=Cin_n model=cap_rfcmim w=10.5u l=10.5u wfeed=5u spiceprefix=X}
@@ -133,8 +133,8 @@ C {sg13g2_pr/rppd.sym} 1690 -20 0 1 {name=Rsense_n w=0.5u l=10u model=rppd body=
 N 1690 -160 1690 -50 {lab=base_n}
 N 1690 10 1690 50 {lab=ref_base}
 N 1690 50 2880 50 {lab=ref_base}
-C {sg13g2_pr/npn13G2.sym} 1600 -100 0 1 {name=Qce_n1 model=npn13G2 spiceprefix=X Nx=10}
-C {sg13g2_pr/npn13G2.sym} 1440 -100 0 1 {name=Qce_n2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1600 -100 0 1 {name=Qce_n1 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 1440 -100 0 1 {name=Qce_n2 model=npn13G2 spiceprefix=X Nx=8}
 N 1620 -100 1640 -100 {lab=base_n}
 N 1640 -100 1640 -160 {lab=base_n}
 N 1460 -100 1480 -100 {lab=base_n}
@@ -149,8 +149,8 @@ N 1580 -130 1580 -300 {lab=mid_n}
 N 1420 -130 1420 -300 {lab=mid_n}
 N 1580 -300 1420 -300 {lab=mid_n}
 C {lab_wire.sym} 1500 -300 0 0 {name=l12 sig_type=std_logic lab=mid_n}
-C {sg13g2_pr/npn13G2.sym} 1600 -400 0 1 {name=Qcb_n1 model=npn13G2 spiceprefix=X Nx=10}
-C {sg13g2_pr/npn13G2.sym} 1440 -400 0 1 {name=Qcb_n2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1600 -400 0 1 {name=Qcb_n1 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 1440 -400 0 1 {name=Qcb_n2 model=npn13G2 spiceprefix=X Nx=8}
 N 1580 -370 1580 -300 {lab=mid_n}
 N 1420 -370 1420 -300 {lab=mid_n}
 N 1580 -430 1580 -500 {lab=outn}
@@ -191,12 +191,12 @@ N 2580 -330 2580 -380 {lab=ref}
 N 2580 -380 2800 -380 {lab=ref}
 T {pulls ref low
 when en is low} 2590 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 -540 0 0 {name=Rref_ppd w=2u l=4.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -540 0 0 {name=Rref_ppd w=2u l=3.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2800 -600 2800 -570 {lab=vcc}
 N 2800 -510 2800 -480 {lab=ref_mid}
 C {lab_pin.sym} 2800 -500 0 0 {name=l21 sig_type=std_logic lab=ref_mid}
-C {sg13g2_pr/rhigh.sym} 2800 -450 0 0 {name=Rref_high w=2u l=1.0u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-T {about 620 ohm, rppd share
+C {sg13g2_pr/rhigh.sym} 2800 -450 0 0 {name=Rref_high w=2u l=0.7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {about 490 ohm, rppd share
 of the reference resistor} 2620 -580 0 0 0.2 0.2 {}
 T {rhigh share raises
 the current when hot} 2910 -480 0 0 0.2 0.2 {}
@@ -209,7 +209,7 @@ N 2800 -270 2800 -240 {lab=gnd}
 C {lab_pin.sym} 2800 -240 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2800 -300 0 0 {name=l24 sig_type=std_logic lab=gnd}
 T {one emitter
-against 20 a side} 2660 -250 0 0 0.2 0.2 {}
+against 16 a side} 2660 -250 0 0 0.2 0.2 {}
 N 2840 -300 2880 -300 {lab=ref_base}
 C {lab_wire.sym} 2850 -300 0 0 {name=l25 sig_type=std_logic lab=ref_base}
 N 2880 -300 2880 -180 {lab=ref_base}
