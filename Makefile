@@ -4,7 +4,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl check test sequences sim signoff clean
+.PHONY: all netlists rtl check test sequences sim signoff hold clean
 
 all: netlists rtl
 
@@ -41,6 +41,36 @@ sim: all
 
 signoff: all
 	signoff run signoff/molvane.toml
+
+# LONG HOLD AT PSAT
+# The 30 ns hold with self-heating on checks the settled stair and runs outside CI.
+# Its configuration only adds patience, because the hold outlasts signoff's 30-minute
+# time-out. Each run appends its figures, or its failure, to the record.
+HOLD_CORNERS ?= tt slow_hot
+HOLD_RECORD  := runs/hold.txt
+HOLD_CONFIG  := build/hold/molvane_hold.toml
+
+hold: all
+	@mkdir -p build/hold $(dir $(HOLD_RECORD))
+	@printf 'include = "signoff/molvane.toml"\npatience = 4\n' > $(HOLD_CONFIG)
+	@for corner in $(HOLD_CORNERS); do \
+	  command="POWER_HOLD=1 signoff sim $(HOLD_CONFIG) power --corner $$corner --samples 0"; \
+	  log=build/hold/$$corner.log; \
+	  started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	  commit=$$(git rev-parse --short HEAD); \
+	  git diff --quiet HEAD -- benches rfmeas spice xschem signoff || commit="$$commit with local changes"; \
+	  echo "$$command"; \
+	  if env POWER_HOLD=1 signoff sim $(HOLD_CONFIG) power --corner $$corner --samples 0 > $$log 2>&1; \
+	  then result=finished; else result=failed; fi; \
+	  figures=$$(grep "^power $$corner: " $$log | sed 's/^power [a-z_]*: //; s/, /\n/g; s/=/ = /g'); \
+	  { echo "## $$corner, started $$started"; \
+	    echo "commit: $$commit"; \
+	    echo "command: $$command"; \
+	    echo "result: $$result"; \
+	    if [ -n "$$figures" ]; then echo "$$figures"; else tail -n 5 $$log; fi; \
+	    echo; } >> $(HOLD_RECORD); \
+	  tail -n 3 $$log; \
+	done
 
 clean:
 	rm -rf build

@@ -1,5 +1,8 @@
+import os
+import re
 import resource
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -8,20 +11,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim
-from rfmeas import dbm, largest_spur, mean, measure_levels, phasor, read_plot, summarize, windows
-from rfmeas.bench import Corner, Hierarchy, Ngspice, deck_head, dut_lines, printed, report
+from rfmeas import dbm, largest_spur, mean, measure_levels, phasor, read_plot, summarize
+from rfmeas.bench import (ROOT, Corner, Hierarchy, Ngspice, SimulationError, deck_head, dut_lines,
+                          printed, report, selft_lines)
+from rfmeas.stair import join_levels
+from rfmeas.thermal import (junction_rise, largest_across, largest_magnitude, moved_db, peak,
+                            thermal_resistance)
 
 F0 = 79e9
 PERIOD = 1 / F0
-LEVEL_PERIODS = 40
-WINDOW_PERIODS = 20
-LEVEL_TIME = LEVEL_PERIODS * PERIOD                 # 506 ps
-QUIET_TIME = 100e-12                                # RF off, for the quiescent bias
+STEP = PERIOD / 32
 AVAILABLE_DBM = np.arange(-14.0, 22.1, 2.0)         # generator available power per level
 STOP_COMPRESSION_DB = 3.5
+SETTLE_PERIODS = 10                                 # after each change of drive
+HEAT_PERIODS = 10                                   # dissipation read before the update
+WINDOW_PERIODS = 20                                 # FFT window, after the update
+UPDATE_TOLERANCE_DB = 0.05
+MOST_UPDATES = 4
+RAMP_TIME = 2e-12                                   # generator amplitude RC, against steps in drive
+
+HOLD_VARIABLE = "POWER_HOLD"                        # set to 1 for the 30 ns hold at Psat
 HOLD_TIME = 30e-9
-STEP = PERIOD / 32
-HOLD_STEP = PERIOD / 16                             # the hold reads only a change of power
 
 
 def amplitude(available_dbm):
@@ -29,42 +39,59 @@ def amplitude(available_dbm):
     return np.sqrt(8 * 50 * 1e-3 * 10 ** (available_dbm / 10))
 
 
-def envelope():
-    points = [(0.0, 0.0), (QUIET_TIME, 0.0)]
-    for index, level in enumerate(amplitude(AVAILABLE_DBM)):
-        start = QUIET_TIME + index * LEVEL_TIME
-        points += [(start + 1e-12, level), (start + LEVEL_TIME, level)]
-    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+def dissipation(device):
+    return f"@q.{device.path}.qnpn13g2[p]"
 
 
-def saved(hierarchy):
+def voltage(net):
+    return f"v({net})"
+
+
+# DECK
+def netlist(corner, path):
+    """The cells and the hand-written levels with each npn13G2's self-heating under one parameter."""
+    lines = selft_lines([corner.netlist, ROOT / "spice" / "molvane.sp"], "hbt_selft")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def stress_nets(hierarchy):
+    groups = hierarchy.carrier_ce + hierarchy.carrier_cb + hierarchy.aux_ce + hierarchy.aux_cb
+    nets = {net for device in groups + hierarchy.lv_mos for net in device.terminals.values()}
+    return sorted(nets - {"0"})
+
+
+def stair_vectors(hierarchy):
     currents = [name for side in hierarchy.carrier_currents for name, _ in side]
-    nodes = ["rf_in", "rf_outp", "rf_outn", "vcc", "vdd", hierarchy.vbias, hierarchy.sense,
-             hierarchy.ref] + hierarchy.carrier_nodes + hierarchy.cascode_bases
-    return " ".join([f"v({node})" for node in nodes]
-                    + ["i(vin_probe)", "i(vvcc)", "i(vvdd)"] + currents)
+    nodes = ["rf_in", "rf_outp", "rf_outn", "vcc", "vdd", hierarchy.vbias]
+    nodes += hierarchy.carrier_nodes + hierarchy.cascode_bases + hierarchy.carrier_bases
+    nodes += [net for net in stress_nets(hierarchy) if net not in nodes]
+    return ([voltage(node) for node in nodes] + ["i(vin_probe)", "i(vvcc)", "i(vvdd)"] + currents
+            + [dissipation(device) for device in hierarchy.hbts])
 
 
-def deck(corner, hierarchy):
-    lines = deck_head(f"Molvane 79 GHz power stair at {corner.name}", corner)
+def deck(corner, hierarchy, cells):
+    lines = [f"Molvane 79 GHz power stair at {corner.name}", f".include {corner.header}",
+             f".include {cells}", "", ".param hbt_selft=1"]
     lines += dut_lines(corner)
     lines += ["", "* CODE INPUTS"] + trim.drive_lines()
     lines += [
         "",
         "* GENERATOR AND LOAD",
-        "* Venv steps the stair envelope. For the hold, Vhold switches the generator to the",
-        "* constant amplitude of Vamp, which the bench sets once the stair has found Psat.",
-        f"Venv env 0 pwl({envelope()})",
-        "Vamp amp 0 0",
-        "Vhold hold 0 0",
-        f"Bgen generator 0 V = (v(env)*(1-v(hold)) + v(amp)*v(hold)) * "
-        f"sin(2*pi*{F0:g}*(time-{QUIET_TIME:g})) * (time > {QUIET_TIME:g} ? 1 : 0)",
+        "* The bench alters Vamp at each level. Ramp and Camp round the step so that the",
+        "* drive changes within a period and without a jump.",
+        f"Vamp amp 0 {amplitude(AVAILABLE_DBM[0]):.6f}",
+        "Ramp amp amp_slow 1k",
+        f"Camp amp_slow 0 {RAMP_TIME / 1e3:.4g}",
+        f"Bgen generator 0 V = v(amp_slow) * sin(2*pi*{F0:g}*time)",
         "Rgen generator rf_probe 50",
         "Vin_probe rf_probe rf_in 0",
         "Rload_p rf_outp 0 50",
         "Rload_n rf_outn 0 50",
         "",
-        f".save {saved(hierarchy)}",
+    ]
+    vectors = stair_vectors(hierarchy)
+    lines += [".save " + " ".join(vectors[first:first + 16]) for first in range(0, len(vectors), 16)]
+    lines += [
         "",
         "* Gear integration damps the Q = 15 networks at 79 GHz and costs 0.1 to 0.3 dB of gain",
         "* at 40 to 50 steps a period, so the transient uses the trapezoidal rule. reltol is eased",
@@ -81,105 +108,253 @@ def deck(corner, hierarchy):
 
 
 # MEASUREMENTS
-class Waveforms:
-    def __init__(self, path, hierarchy):
+class Window:
+    """Waveforms of one stretch of the stair, read back from the raw file that ngspice wrote."""
+
+    def __init__(self, path, names):
         plot = read_plot(path)
         self.time = plot.scale
-        self.v_in = plot["v(rf_in)"]
-        self.i_in = plot["i(vin_probe)"]
-        self.v_outp = plot["v(rf_outp)"]
-        self.v_outn = plot["v(rf_outn)"]
-        self.supplies = [(plot["v(vcc)"], -plot["i(vvcc)"]), (plot["v(vdd)"], -plot["i(vvdd)"])]
-        currents = [sum(sign * plot[name] for name, sign in side) for side in hierarchy.carrier_currents]
-        voltages = [plot[f"v({node})"] for node in hierarchy.carrier_nodes]
-        self.v_carrier = voltages[0] - voltages[1]
-        self.i_carrier = 0.5 * (currents[0] - currents[1])
-        self.cascode_bases = [plot[f"v({node})"] for node in hierarchy.cascode_bases]
+        columns = {re.sub(r"^[vi]\((.*)\)$", r"\1", name): index for index, name in enumerate(plot.names)}
+        self.data = {vector: plot._data[columns[name]] for vector, name in names.items()}
 
-    def levels(self, spans):
-        return measure_levels(self.time, F0, spans, self.v_in, self.i_in, self.v_outp, self.v_outn,
-                              supplies=self.supplies, v_carrier=self.v_carrier,
-                              i_carrier=self.i_carrier)
+    def __getitem__(self, vector):
+        return self.data[vector]
 
     def pout(self, start, stop):
-        voltage = (phasor(self.time, self.v_outp, F0, start, stop)
-                   - phasor(self.time, self.v_outn, F0, start, stop))
-        return abs(voltage) ** 2 / 200
+        v_out = (phasor(self.time, self["v(rf_outp)"], F0, start, stop)
+                 - phasor(self.time, self["v(rf_outn)"], F0, start, stop))
+        return abs(v_out) ** 2 / 200
 
-    def bias_shift(self, start, stop):
-        return [mean(self.time, node, start, stop) - mean(self.time, node, 20e-12, QUIET_TIME)
-                for node in self.cascode_bases]
+    def rises(self, hierarchy, start, stop):
+        return np.array([junction_rise(self.time, self[dissipation(device)],
+                                       float(device.params.get("nx", 1)), start, stop)
+                         for device in hierarchy.hbts])
+
+    def level(self, hierarchy, start, stop):
+        currents = [sum(sign * self[name] for name, sign in side) for side in hierarchy.carrier_currents]
+        v_car = self[voltage(hierarchy.carrier_nodes[0])] - self[voltage(hierarchy.carrier_nodes[1])]
+        supplies = [(self["v(vcc)"], -self["i(vvcc)"]), (self["v(vdd)"], -self["i(vvdd)"])]
+        return measure_levels(self.time, F0, [(start, stop)], self["v(rf_in)"], self["i(vin_probe)"],
+                              self["v(rf_outp)"], self["v(rf_outn)"], supplies=supplies,
+                              v_carrier=v_car, i_carrier=0.5 * (currents[0] - currents[1]))
+
+    def means(self, nets, start, stop):
+        return {net: mean(self.time, self[voltage(net)], start, stop) for net in nets}
+
+    def stress(self, hierarchy, start, stop):
+        def across(device, high, low):
+            return self._terminal(device, high) - self._terminal(device, low)
+
+        cb = hierarchy.carrier_cb + hierarchy.aux_cb
+        ce = hierarchy.carrier_ce + hierarchy.aux_ce
+        return {
+            "vcb_peak_v": max(peak(self.time, across(device, "c", "b"), start, stop) for device in cb),
+            "vce_ce_peak_v": max(peak(self.time, across(device, "c", "e"), start, stop) for device in ce),
+            "vbe_aux_reverse_v": min(-peak(self.time, -across(device, "b", "e"), start, stop)
+                                     for device in hierarchy.aux_ce),
+            "lv_max_v": max(largest_across(self.time, [self._terminal(device, port)
+                                                       for port in ("d", "g", "s", "b")], start, stop)
+                            for device in hierarchy.lv_mos),
+        }
+
+    def _terminal(self, device, port):
+        net = device.terminals[port]
+        return np.zeros_like(self.time) if net == "0" else self[voltage(net)]
 
 
-def run_stair(ngspice, corner, hierarchy):
-    """Climb the stair level by level and stop one level after STOP_COMPRESSION_DB is passed."""
-    ends = QUIET_TIME + LEVEL_TIME * np.arange(1, len(AVAILABLE_DBM) + 1)
-    spans = windows(QUIET_TIME, LEVEL_TIME, len(AVAILABLE_DBM), PERIOD, WINDOW_PERIODS)
-    raw = corner.folder / "power_stair.raw"
-    ngspice.run([f"stop when time > {ends[0]:.6e}",
-                 f"tran {STEP:.4e} {ends[-1]:.6e} 0 {STEP:.4e}"])
-    for index in range(len(ends)):
-        ngspice.run([f"write {raw.name}"])
-        waveforms = Waveforms(raw, hierarchy)
-        levels = waveforms.levels(spans[:index + 1])
-        if levels.gain_db[0] - levels.gain_db[-1] >= STOP_COMPRESSION_DB or index == len(ends) - 1:
-            return waveforms, levels, spans[:index + 1]
-        ngspice.run(["delete all", f"save {saved(hierarchy)}",
-                     f"stop when time > {ends[index + 1]:.6e}", "resume"])
+@dataclass
+class Step:
+    """One level of the stair after its last update."""
+    available_dbm: float
+    levels: object
+    window: tuple
+    updates: int
+    rise_k: np.ndarray
+    moved_db: list = field(default_factory=list)
+    drift: dict = field(default_factory=dict)
+    stress: dict = field(default_factory=dict)
+
+
+# STAIR
+def quiescent_rise(ngspice, hierarchy, passes=4):
+    """Settle each junction's rise on operating points with self-heating off, from cold."""
+    rth = thermal_resistance([float(device.params.get("nx", 1)) for device in hierarchy.hbts])
+    rise = np.zeros(len(hierarchy.hbts))
+    for _ in range(passes):
+        ngspice.run(["op"])
+        power = ngspice.values([dissipation(device) for device in hierarchy.hbts])
+        rise = rth * np.array([power[dissipation(device)] for device in hierarchy.hbts])
+        set_rise(ngspice, hierarchy, rise)
+    ngspice.run(["op"])
+    nets = [hierarchy.vbias] + hierarchy.cascode_bases + hierarchy.carrier_bases
+    found = ngspice.values([voltage(net) for net in nets])
+    return rise, {net: found[voltage(net)] for net in nets}
+
+
+def set_rise(ngspice, hierarchy, rise):
+    ngspice.run([f"alter @q.{device.path}.qnpn13g2[dtemp] = {value:.6g}"
+                 for device, value in zip(hierarchy.hbts, rise)])
+
+
+def run_stair(ngspice, corner, hierarchy, rise, quiescent):
+    """Climb the stair with each junction's rise set from its own mean dissipation.
+
+    Each level keeps the rise of the one before for SETTLE_PERIODS +
+    HEAT_PERIODS, sets it from the dissipation of the last HEAT_PERIODS and
+    reads the level over the next WINDOW_PERIODS. While that update moves Pout
+    by UPDATE_TOLERANCE_DB or more, the rise is set again from the window just
+    read and another window follows. The thermal time constant is about 400
+    periods, so the junction does not follow the RF and only the mean
+    dissipation sets its temperature.
+    """
+    vectors = stair_vectors(hierarchy)
+    raw = corner.folder / "power_window.raw"
+    level_span = (SETTLE_PERIODS + HEAT_PERIODS + WINDOW_PERIODS) * PERIOD
+    heat_start = SETTLE_PERIODS * PERIOD
+    window_length = WINDOW_PERIODS * PERIOD
+    longest = len(AVAILABLE_DBM) * (level_span + MOST_UPDATES * window_length)
+    start = f"tran {STEP:.4e} {longest:.6e} 0 {STEP:.4e}"
+    plot, steps, begin, first = None, [], 0.0, 0
+
+    for index, available in enumerate(AVAILABLE_DBM):
+        if index:
+            ngspice.run([f"alter vamp = {amplitude(available):.6f}"])
+        heat_stop = begin + heat_start + HEAT_PERIODS * PERIOD
+        last = ngspice.stop(heat_stop, start if plot is None else "resume")
+        if plot is None:
+            plot = re.findall(r"^plot (\w+)$", "\n".join(ngspice.run(["echo plot $curplot"])), re.M)[-1]
+        names = ngspice.write_window(plot, vectors, max(first - 4, 0), last - 1, raw)
+        window = Window(raw, names)
+        pout_before = window.pout(begin + heat_start, heat_stop)
+        rise = window.rises(hierarchy, begin + heat_start, heat_stop)
+        set_rise(ngspice, hierarchy, rise)
+
+        stop, moved = heat_stop, []
+        for update in range(1, MOST_UPDATES + 1):
+            first = last
+            last = ngspice.stop(stop + window_length)
+            names = ngspice.write_window(plot, vectors, first - 4, last - 1, raw)
+            window = Window(raw, names)
+            span = (stop, stop + window_length)
+            pout = window.pout(*span)
+            moved.append(moved_db(pout_before, pout))
+            if abs(moved[-1]) < UPDATE_TOLERANCE_DB:
+                break
+            if update == MOST_UPDATES:
+                raise SimulationError(f"level {available:g} dBm: the junction temperatures did not "
+                                      f"settle in {MOST_UPDATES} updates (Pout moved {moved} dB)")
+            rise = window.rises(hierarchy, *span)
+            set_rise(ngspice, hierarchy, rise)
+            pout_before, stop = pout, stop + window_length
+
+        nets = [hierarchy.vbias] + hierarchy.cascode_bases + hierarchy.carrier_bases
+        drift = {net: value - quiescent[net] for net, value in window.means(nets, *span).items()}
+        steps.append(Step(available, window.level(hierarchy, *span), span, update, rise, moved,
+                          drift, window.stress(hierarchy, *span)))
+        first = last
+        begin = span[1]
+
+        levels = join_levels([step.levels for step in steps])
+        if levels.gain_db[0] - levels.gain_db[-1] >= STOP_COMPRESSION_DB:
+            break
+    return steps
+
+
+# HOLD
+def run_hold(ngspice, corner, hierarchy, available):
+    """30 ns at one drive with self-heating on, from the quiescent point."""
+    temperatures = [f"v({device.path}.t)" for device in hierarchy.hbts]
+    nets = [hierarchy.vbias] + hierarchy.cascode_bases + hierarchy.carrier_bases
+    ngspice.run(["alterparam hbt_selft=1", "reset", "delete all",
+                 "save v(rf_outp) v(rf_outn) " + " ".join(map(voltage, nets)),
+                 "save " + " ".join(temperatures),
+                 f"alter vamp = {amplitude(available):.6f}",
+                 f"tran {STEP:.4e} {HOLD_TIME:.6e} 0 {STEP:.4e}",
+                 "write power_hold.raw"])
+    plot = read_plot(corner.folder / "power_hold.raw")
+    rises = np.array([plot[name][-1] for name in temperatures])
+    return plot, rises
 
 
 def main():
     corner = Corner()
-    hierarchy = Hierarchy()
+    hierarchy = Hierarchy(cells=[corner.netlist])
+    cells = corner.folder / "power_cells.spice"
+    netlist(corner, cells)
     path = corner.folder / "power.sp"
-    path.write_text("\n".join(deck(corner, hierarchy)) + "\n")
+    path.write_text("\n".join(deck(corner, hierarchy, cells)) + "\n")
+    hold = os.environ.get(HOLD_VARIABLE) == "1"
 
     ngspice = Ngspice(path, corner.folder / "power.ngspice.log")
     try:
         code = printed(ngspice.run(), "trim_code")
-        stair, levels, spans = run_stair(ngspice, corner, hierarchy)
+        ngspice.run(["alterparam hbt_selft=0", "reset"])
+        rise, quiescent = quiescent_rise(ngspice, hierarchy)
+        steps = run_stair(ngspice, corner, hierarchy, rise, quiescent)
         stair_cpu = ngspice.cpu_seconds()
+
+        levels = join_levels([step.levels for step in steps])
         summary = summarize(levels)
         nearest = int(np.argmin(np.abs(levels.pout_dbm - summary.psat_dbm)))
-
-        # The hold is a second transient from the quiescent point, so it sees the whole
-        # heating at Psat. Note that delete all also drops the save list, so it is given again.
-        # Its coarser step shortens the longest part of the bench, and both windows that
-        # psat_settle_db compares share it.
-        ngspice.run(["delete all", f"save {saved(hierarchy)}",
-                     f"alter vamp = {amplitude(AVAILABLE_DBM[nearest]):.6f}",
-                     "alter vhold = 1",
-                     f"tran {HOLD_STEP:.4e} {QUIET_TIME + HOLD_TIME:.6e} 0 {HOLD_STEP:.4e}",
-                     "write power_hold.raw"])
+        if hold:
+            hold_plot, hold_rises = run_hold(ngspice, corner, hierarchy, steps[nearest].available_dbm)
     finally:
         ngspice.close()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    hold = Waveforms(corner.folder / "power_hold.raw", hierarchy)
-    end = QUIET_TIME + HOLD_TIME
-    early = (QUIET_TIME + LEVEL_TIME - WINDOW_PERIODS * PERIOD, QUIET_TIME + LEVEL_TIME)
-    late = (end - WINDOW_PERIODS * PERIOD, end)
-    settle = dbm(hold.pout(*late)) - dbm(hold.pout(*early))
-    _, spur = largest_spur(hold.time, hold.v_outp - hold.v_outn, F0, QUIET_TIME + LEVEL_TIME, end)
-    shifts = hold.bias_shift(*late) + stair.bias_shift(*spans[-1])
-
-    report({
+    at_psat = steps[nearest]
+    figures = {
         "psat_dbm": summary.psat_dbm,
         "pae_backoff_pct": 100 * summary.pae_backoff,
         "zcar_ratio": summary.zcar_ratio,
         "gain_lin_db": summary.gain_lin_db,
         "ampm_deg": summary.ampm_deg,
-        "psat_settle_db": settle,
-        "bias_drift_mv": 1e3 * max(np.abs(shifts)),
-        "spur_dbc": spur,
+        "vbias_drift_mv": 1e3 * at_psat.drift[hierarchy.vbias],
+        "carrier_base_drift_mv": 1e3 * largest_magnitude([at_psat.drift[net]
+                                                          for net in hierarchy.carrier_bases]),
+        "bias_drift_mv": 1e3 * max(abs(at_psat.drift[net]) for net in hierarchy.cascode_bases),
+        **at_psat.stress,
         "pin_sat_dbm": summary.pin_sat_dbm,
         "rcar_low_ohm": float(np.interp(summary.pin_sat_dbm - 20, levels.pin_dbm, levels.r_carrier)),
-        "hold_pin_dbm": levels.pin_dbm[nearest],
-        "levels": len(spans),
+        "psat_level_dbm": at_psat.available_dbm,
+        "rise_max_k": float(np.max(at_psat.rise_k)),
+        "quiescent_rise_max_k": float(np.max(rise)),
+        "levels": len(steps),
+        "updates": sum(step.updates for step in steps),
+        "update_moved_max_db": max(abs(step.moved_db[0]) for step in steps),
         "trim_code": code,
         "stair_cpu_s": stair_cpu,
         "cpu_s": cpu.ru_utime + cpu.ru_stime,
-    })
+    }
+
+    if hold:
+        time = hold_plot.scale
+        v_out = hold_plot["v(rf_outp)"] - hold_plot["v(rf_outn)"]
+
+        def pout(start, stop):
+            return abs(phasor(time, v_out, F0, start, stop)) ** 2 / 200
+
+        first_window = ((SETTLE_PERIODS + HEAT_PERIODS) * PERIOD,
+                        (SETTLE_PERIODS + HEAT_PERIODS + WINDOW_PERIODS) * PERIOD)
+        late = (HOLD_TIME - WINDOW_PERIODS * PERIOD, HOLD_TIME)
+        hold_dbm = float(dbm(pout(*late)))
+        stair_dbm = float(levels.pout_dbm[nearest])
+        _, spur = largest_spur(time, v_out, F0, first_window[1], HOLD_TIME)
+        drift = {net: mean(time, hold_plot[voltage(net)], *late) - hold_plot[voltage(net)][0]
+                 for net in [hierarchy.vbias] + hierarchy.carrier_bases}
+        figures.update({
+            "hold_vbias_drift_mv": 1e3 * drift[hierarchy.vbias],
+            "hold_carrier_base_drift_mv": 1e3 * largest_magnitude([drift[net]
+                                                                   for net in hierarchy.carrier_bases]),
+            "hold_pout_dbm": hold_dbm,
+            "stair_pout_dbm": stair_dbm,
+            "hold_minus_stair_db": hold_dbm - stair_dbm,
+            "psat_settle_db": hold_dbm - float(dbm(pout(*first_window))),
+            "hold_rise_max_k": float(np.max(hold_rises)),
+            "rise_error_max_k": float(np.max(np.abs(hold_rises - at_psat.rise_k))),
+            "spur_dbc": spur,
+        })
+    report(figures)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .netlist import NetlistError, instances, only_instance, read_subckts
+from .netlist import NetlistError, devices, instances, logical_lines, port_nets, read_subckts
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -31,32 +31,85 @@ class Corner:
 
 
 # HIERARCHY
-class Hierarchy:
-    """Net and element names inside molvane_analog, found from the hand-written levels."""
+DUT_NODES = ["rf_in", "rf_outp", "rf_outn", "vcc", "vdd", "0", "iref", "en_d", "code5_d", "code4_d",
+             "code3_d", "code2_d", "code1_d", "code0_d", "cmp_clk_d", "cmp"]
 
-    def __init__(self, top=ROOT / "spice" / "molvane.sp", instance="xdut"):
-        subckts = read_subckts(top)
-        doherty = f"{instance}.{only_instance(subckts, 'molvane_analog', 'doherty')}"
-        self.vbias = f"{instance}.vbias"
-        self.sense = f"{instance}.sense"
-        self.ref = f"{instance}.ref"
+
+def leaf_netlists():
+    """The leaf cells' netlists: the run's own under signoff, else xschem's and the kit's cells."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return [Path(os.environ["SIGNOFF_NETLIST"])]
+    found = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not found:
+        raise NetlistError("no leaf netlists in build/xschem (run make netlists)")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+               "spice", "sg13g2_stdcell.spice")
+    return found + [kit]
+
+
+class Hierarchy:
+    """Nets, probes and devices inside molvane_analog, found from the netlists by port name."""
+
+    def __init__(self, top=ROOT / "spice" / "molvane.sp", cells=None, instance="xdut",
+                 nodes=DUT_NODES):
+        cells = leaf_netlists() if cells is None else cells
+        subckts = read_subckts(*cells, top)
+        self.subckts = subckts
+        top_net = _scope(subckts, "molvane_analog", instance, nodes)
+
+        replica = instances(subckts, "molvane_analog", "replica")
+        if len(replica) != 1:
+            raise NetlistError("molvane_analog must hold one replica")
+        replica_ports = port_nets(subckts, "replica", replica[0][1])
+        self.sense = top_net(replica_ports["sense"])
+        self.ref = top_net(replica_ports["ref"])
+
+        name, doherty_nodes = instances(subckts, "molvane_analog", "doherty")[0]
+        self.doherty = f"{instance}.{name}"
+        doherty_net = _scope(subckts, "doherty", self.doherty, [top_net(node) for node in doherty_nodes])
+        self.ground = {node for node in subckts["doherty"][0] + ["0"] if doherty_net(node) == "0"}
 
         carrier = instances(subckts, "doherty", "carrier_core")
         auxiliary = instances(subckts, "doherty", "aux_core")
         if len(carrier) != 1 or len(auxiliary) != 1:
             raise NetlistError("doherty must hold one carrier_core and one aux_core")
-        # the cascode bases are the cb ports (carrier_core and aux_core port 9)
-        self.cascode_bases = [f"{doherty}.{carrier[0][1][8]}", f"{doherty}.{auxiliary[0][1][8]}"]
+        carrier_name, carrier_ports = carrier[0][0], port_nets(subckts, "carrier_core", carrier[0][1])
+        aux_name, aux_ports = auxiliary[0][0], port_nets(subckts, "aux_core", auxiliary[0][1])
+        self.carrier_path = f"{self.doherty}.{carrier_name}"
+        self.aux_path = f"{self.doherty}.{aux_name}"
 
-        # carrier_core ports: inp inn outp outn vcc ve gnd en cb vcasc
-        carrier_out = carrier[0][1][2:4]
-        self.carrier_nodes = [f"{doherty}.{node}" for node in carrier_out]
-        self.carrier_currents = [self._currents_into(subckts, doherty, node, carrier[0][0])
+        self.vbias = doherty_net(aux_ports["vbias"])
+        self.cascode_bases = [doherty_net(carrier_ports["cb"]), doherty_net(aux_ports["cb"])]
+
+        carrier_out = [carrier_ports["outp"], carrier_ports["outn"]]
+        self.carrier_nodes = [doherty_net(node) for node in carrier_out]
+        self.carrier_currents = [self._currents_into(subckts, self.doherty, node, carrier_name)
                                  for node in carrier_out]
 
-        # aux_core ports: inp inn outp outn vbias vcc ve gnd cb vcasc
-        aux_ve = auxiliary[0][1][6]
-        self.aux_emitter = self._currents_into(subckts, doherty, aux_ve, auxiliary[0][0])
+        aux_emitters = [node for port, node in aux_ports.items() if port.startswith("ve")]
+        self.aux_emitter = self._return_current(subckts, self.doherty, aux_emitters, aux_name)
+
+        # DEVICES
+        self.devices = list(devices(subckts, "molvane_analog", instance, nodes))
+        self.hbts = [device for device in self.devices if device.cell == "npn13g2"]
+        self.lv_mos = [device for device in self.devices if device.cell.startswith("sg13_lv_")]
+        if not self.hbts:
+            raise NetlistError("no npn13G2 in molvane_analog")
+
+        def core_groups(path, ports):
+            emitters = {doherty_net(node) for port, node in ports.items() if port.startswith("ve")}
+            outputs = {doherty_net(ports["outp"]), doherty_net(ports["outn"])}
+            inside = [device for device in self.hbts if device.path.startswith(path + ".")]
+            common_emitter = [device for device in inside if device.terminals["e"] in emitters]
+            common_base = [device for device in inside if device.terminals["c"] in outputs]
+            if not common_emitter or not common_base:
+                raise NetlistError(f"{path}: no common-emitter or no common-base npn13G2 "
+                                   f"found from its ve and out ports")
+            return common_emitter, common_base
+
+        self.carrier_ce, self.carrier_cb = core_groups(self.carrier_path, carrier_ports)
+        self.aux_ce, self.aux_cb = core_groups(self.aux_path, aux_ports)
+        self.carrier_bases = sorted({device.terminals["b"] for device in self.carrier_ce})
 
     @staticmethod
     def _series_resistor(subckts, cell, port):
@@ -94,6 +147,61 @@ class Hierarchy:
             raise NetlistError(f"nothing to probe at {path}.{node}")
         return probes
 
+    def _return_current(self, subckts, path, emitters, source):
+        """Probe of the one element that returns the emitter current of a core to ground.
+
+        The walk follows two-terminal elements away from the emitter pins, so a
+        per-side wiring estimate in front of a shared return is passed through.
+        """
+        frontier, reached, used, returns = list(emitters), set(emitters), {source}, []
+        while frontier:
+            node = frontier.pop()
+            for name, nodes, cell in subckts["doherty"][1]:
+                if name in used or node not in nodes:
+                    continue
+                used.add(name)
+                if cell is None and name.startswith("c"):
+                    continue
+                if cell is None or len(nodes) != 2:
+                    raise NetlistError(f"element '{name}' at emitter net {node} is not a "
+                                       f"two-terminal wiring estimate")
+                other = nodes[1 - nodes.index(node)]
+                if other in self.ground:
+                    returns.append((name, nodes, cell, node))
+                elif other not in reached:
+                    reached.add(other)
+                    frontier.append(other)
+        if len(returns) != 1:
+            raise NetlistError(f"expected one return element from {' '.join(emitters)} to ground, "
+                               f"found {len(returns)}")
+        name, nodes, cell, node = returns[0]
+        resistor, sign = self._series_resistor(subckts, cell, nodes.index(node))
+        return [(f"@r.{path}.{name}.{resistor}[i]", sign)]
+
+
+def _scope(subckts, cell, path, nodes):
+    """Flattened name of a net of one instance, as ngspice names it."""
+    outside = port_nets(subckts, cell, nodes)
+
+    def net(local):
+        if local in outside:
+            return outside[local]
+        return local if local == "0" else f"{path}.{local}"
+    return net
+
+
+# SELF-HEATING SWITCH
+def selft_lines(paths, parameter):
+    """Logical lines of netlist files with selft={parameter} on every npn13G2 instance."""
+    for line in logical_lines(*paths):
+        words = line.split()
+        cells = [word for word in words[1:] if "=" not in word]
+        if words[0][0] in "xX" and cells and cells[-1].lower() == "npn13g2":
+            words = [word for word in words if not word.lower().startswith("selft=")]
+            words.append(f"selft={{{parameter}}}")
+            line = " ".join(words)
+        yield line
+
 
 # TEST FIXTURE
 def dut_lines(corner, hierarchy=None):
@@ -113,8 +221,7 @@ def dut_lines(corner, hierarchy=None):
         "Rclk clk_source cmp_clk_d 1k",
         "Ccmp cmp 0 5f",
         "",
-        "xdut rf_in rf_outp rf_outn vcc vdd 0 iref en_d code5_d code4_d code3_d code2_d code1_d "
-        "code0_d cmp_clk_d cmp molvane_analog",
+        f"xdut {' '.join(DUT_NODES)} molvane_analog",
     ]
 
 
@@ -126,6 +233,9 @@ def deck_head(title, corner):
 # NGSPICE IN PIPE MODE
 ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|"
                    r"no such vector|no convergence", re.I)
+
+
+STOP = re.compile(r"^\s*(\d+)\s+stop\b", re.I)
 
 
 class Ngspice:
@@ -160,6 +270,42 @@ class Ngspice:
             self.log.flush()
             raise SimulationError(f"ngspice: {errors[0].strip()} (see {self.log.name})")
         return lines
+
+    def stop(self, time, start="resume"):
+        """Start (with a tran command) or resume the transient until the first point past time.
+
+        A stop condition stays true once met, so it is deleted again, by its
+        number, to keep the save list.
+        """
+        self.run([f"stop when time > {time:.9e}", start])
+        numbers = [match.group(1) for match in map(STOP.match, self.run(["status"])) if match]
+        if numbers:
+            self.run([f"delete {' '.join(numbers)}"])
+        return int(printed(self.run(["print length(time)"]), "length(time)"))
+
+    def values(self, vectors, chunk=20):
+        """Present values of scalar vectors, such as device quantities after an operating point."""
+        found = {}
+        for first in range(0, len(vectors), chunk):
+            part = vectors[first:first + chunk]
+            lines = self.run(["print " + " ".join(part)])
+            found.update((name, printed(lines, name)) for name in part)
+        return found
+
+    def write_window(self, plot, vectors, first, last, path):
+        """Write samples first to last of the vectors of a plot, under their own names, to a raw file.
+
+        The stair stops many times, so writing only the new samples keeps the
+        cost of each level independent of the length already run.
+        """
+        names = {f"w{index}": vector for index, vector in enumerate(vectors)}
+        commands = ["setplot new", "set window_plot = $curplot",
+                    f"let time = {plot}.time[{first},{last}]", "settype time time", "setscale time"]
+        commands += [f"let {name} = {plot}.{vector}[{first},{last}]" for name, vector in names.items()]
+        commands += [f"write {Path(path).name} time {' '.join(names)}", f"setplot {plot}",
+                     "destroy $window_plot"]
+        self.run(commands)
+        return {vector: name for name, vector in names.items()}
 
     def cpu_seconds(self):
         """CPU time used by ngspice so far (Linux only)."""

@@ -1,9 +1,39 @@
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 
 class NetlistError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: list
+    cell: str = None                            # None for a primitive element
+    params: dict = field(default_factory=dict)
+
+    def __iter__(self):
+        return iter((self.name, self.nodes, self.cell))
+
+
+@dataclass(frozen=True)
+class Device:
+    path: str                                   # flattened instance name, as ngspice writes it
+    cell: str
+    terminals: dict                             # port name of the device model -> flattened net
+    params: dict
+
+
+# Port order of the kit devices that the benches look for
+DEVICE_PORTS = {
+    "npn13g2": ("c", "b", "e", "bn"),
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
+}
+KIT_PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim"}
+GROUND = {"0"}
 
 
 def _logical_lines(path, seen):
@@ -29,12 +59,20 @@ def _logical_lines(path, seen):
             yield line
 
 
-def read_subckts(path):
-    """Each .subckt of a file and the files it includes: {name: (ports, [(instance, nodes, cell)])}."""
+def logical_lines(*paths):
+    """Lines of the files and all they include, with continuations joined and comments dropped."""
+    seen = set()
+    for path in paths:
+        yield from _logical_lines(path, seen)
+
+
+def read_subckts(*paths):
+    """Each .subckt of the files and all they include: {name: (ports, [Element])}."""
     subckts = {}
     current = None
-    for line in _logical_lines(path, set()):
+    for line in logical_lines(*paths):
         words = [word for word in line.split() if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1].lower()
@@ -42,10 +80,10 @@ def read_subckts(path):
         elif keyword == ".ends":
             current = None
         elif current and keyword.startswith("x"):
-            subckts[current][1].append((keyword, [word.lower() for word in words[1:-1]],
-                                        words[-1].lower()))
+            subckts[current][1].append(Element(keyword, [word.lower() for word in words[1:-1]],
+                                               words[-1].lower(), params))
         elif current and re.match(r"[a-z]", keyword):
-            subckts[current][1].append((keyword, [word.lower() for word in words[1:3]], None))
+            subckts[current][1].append(Element(keyword, [word.lower() for word in words[1:3]]))
     return subckts
 
 
@@ -64,3 +102,47 @@ def only_instance(subckts, parent, cell):
     if len(found) != 1:
         raise NetlistError(f"'{parent}' holds {len(found)} instances of '{cell}', expected one")
     return found[0][0]
+
+
+# FLATTENING
+def port_nets(subckts, cell, nodes):
+    """{port name: node} of one instance, refusing a count that does not match the .subckt line."""
+    if cell not in subckts:
+        raise NetlistError(f"no subcircuit '{cell}'")
+    ports = subckts[cell][0]
+    if len(ports) != len(nodes):
+        raise NetlistError(f"an instance of '{cell}' has {len(nodes)} nodes for "
+                           f"{len(ports)} ports ({' '.join(ports)})")
+    return dict(zip(ports, nodes))
+
+
+def devices(subckts, cell, path, nodes):
+    """Every kit device below an instance of cell named path whose ports sit on nodes.
+
+    Nets are named as ngspice names them after flattening: a port takes the
+    parent's net, ground stays 0 and any other net is prefixed by its path.
+    """
+    outside = port_nets(subckts, cell, nodes)
+
+    def net(local):
+        if local in outside:
+            return outside[local]
+        if local in GROUND:
+            return local
+        return f"{path}.{local}"
+
+    for element in subckts[cell][1]:
+        if element.cell is None or element.cell in KIT_PASSIVES:
+            continue
+        nets = [net(node) for node in element.nodes]
+        name = f"{path}.{element.name}"
+        if element.cell in subckts:
+            yield from devices(subckts, element.cell, name, nets)
+        elif element.cell in DEVICE_PORTS:
+            ports = DEVICE_PORTS[element.cell]
+            if len(ports) != len(nets):
+                raise NetlistError(f"{name}: {element.cell} takes {len(ports)} nodes, "
+                                   f"found {len(nets)}")
+            yield Device(name, element.cell, dict(zip(ports, nets)), element.params)
+        else:
+            raise NetlistError(f"{name}: no subcircuit or kit device '{element.cell}'")

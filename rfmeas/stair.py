@@ -44,6 +44,14 @@ class Levels:
         return (self.pout - self.pin) / self.pdc
 
 
+def join_levels(parts):
+    """One Levels of several, in their order."""
+    if not parts:
+        raise StairError("no levels to join")
+    return Levels(*(np.concatenate([getattr(part, name) for part in parts])
+                    for name in ("pin", "pout", "pdc", "phase", "r_carrier")))
+
+
 def measure_levels(time, frequency, spans, v_in, i_in, v_outp, v_outn, load=100.0,
                    supplies=(), v_carrier=None, i_carrier=None):
     """Per-level figures of a power stair.
