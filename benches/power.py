@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim
 from rfmeas import dbm, largest_spur, mean, measure_levels, phasor, read_plot, summarize
-from rfmeas.bench import (ROOT, Corner, Hierarchy, Ngspice, SimulationError, deck_head, dut_lines,
-                          printed, report, selft_lines)
+from rfmeas.bench import (ROOT, Corner, Hierarchy, Ngspice, SimulationError, dut_lines, printed,
+                          report, selft_lines)
 from rfmeas.stair import join_levels
 from rfmeas.thermal import (junction_rise, largest_across, largest_magnitude, moved_db, peak,
                             thermal_resistance)
@@ -21,13 +21,13 @@ from rfmeas.thermal import (junction_rise, largest_across, largest_magnitude, mo
 F0 = 79e9
 PERIOD = 1 / F0
 STEP = PERIOD / 32
-AVAILABLE_DBM = np.arange(-14.0, 22.1, 2.0)         # generator available power per level
+AVAILABLE_DBM = np.concatenate(([-14.0, -10.0, -6.0], np.arange(-2.0, 22.1, 2.0)))
 STOP_COMPRESSION_DB = 3.5
 SETTLE_PERIODS = 10                                 # after each change of drive
-HEAT_PERIODS = 10                                   # dissipation read before the update
-WINDOW_PERIODS = 20                                 # FFT window, after the update
-UPDATE_TOLERANCE_DB = 0.05
-MOST_UPDATES = 4
+HEAT_PERIODS = 10                                   # dissipation read before the first update
+WINDOW_PERIODS = 20                                 # FFT window, after each update
+SETTLED_DB = 0.02                                   # Pout change between windows of a read level
+MOST_WINDOWS = 16
 RAMP_TIME = 2e-12                                   # generator amplitude RC, against steps in drive
 
 HOLD_VARIABLE = "POWER_HOLD"                        # set to 1 for the 30 ns hold at Psat
@@ -114,8 +114,7 @@ class Window:
     def __init__(self, path, names):
         plot = read_plot(path)
         self.time = plot.scale
-        columns = {re.sub(r"^[vi]\((.*)\)$", r"\1", name): index for index, name in enumerate(plot.names)}
-        self.data = {vector: plot._data[columns[name]] for vector, name in names.items()}
+        self.data = {vector: plot[name] for vector, name in names.items()}
 
     def __getitem__(self, vector):
         return self.data[vector]
@@ -164,11 +163,11 @@ class Window:
 
 @dataclass
 class Step:
-    """One level of the stair after its last update."""
+    """One level of the stair as read in its last window."""
     available_dbm: float
     levels: object
     window: tuple
-    updates: int
+    windows: int
     rise_k: np.ndarray
     moved_db: list = field(default_factory=list)
     drift: dict = field(default_factory=dict)
@@ -199,20 +198,21 @@ def set_rise(ngspice, hierarchy, rise):
 def run_stair(ngspice, corner, hierarchy, rise, quiescent):
     """Climb the stair with each junction's rise set from its own mean dissipation.
 
-    Each level keeps the rise of the one before for SETTLE_PERIODS +
-    HEAT_PERIODS, sets it from the dissipation of the last HEAT_PERIODS and
-    reads the level over the next WINDOW_PERIODS. While that update moves Pout
-    by UPDATE_TOLERANCE_DB or more, the rise is set again from the window just
-    read and another window follows. The thermal time constant is about 400
-    periods, so the junction does not follow the RF and only the mean
-    dissipation sets its temperature.
+    A level starts with the rises of the one before. After SETTLE_PERIODS the
+    dissipation of the next HEAT_PERIODS sets the rises, and windows of
+    WINDOW_PERIODS follow, each setting the rises again from its own
+    dissipation, until Pout moves by less than SETTLED_DB from one window to
+    the next. The junction's thermal time constant is about 400 periods, so
+    its temperature does not follow the RF: only the mean dissipation counts,
+    and a rise set from it is the one that a long hold reaches. The same test
+    waits for the bias nets, which settle over nanoseconds, so a level is read
+    only once both have settled.
     """
     vectors = stair_vectors(hierarchy)
     raw = corner.folder / "power_window.raw"
-    level_span = (SETTLE_PERIODS + HEAT_PERIODS + WINDOW_PERIODS) * PERIOD
     heat_start = SETTLE_PERIODS * PERIOD
     window_length = WINDOW_PERIODS * PERIOD
-    longest = len(AVAILABLE_DBM) * (level_span + MOST_UPDATES * window_length)
+    longest = len(AVAILABLE_DBM) * (heat_start + HEAT_PERIODS * PERIOD + MOST_WINDOWS * window_length)
     start = f"tran {STEP:.4e} {longest:.6e} 0 {STEP:.4e}"
     plot, steps, begin, first = None, [], 0.0, 0
 
@@ -227,10 +227,10 @@ def run_stair(ngspice, corner, hierarchy, rise, quiescent):
         window = Window(raw, names)
         pout_before = window.pout(begin + heat_start, heat_stop)
         rise = window.rises(hierarchy, begin + heat_start, heat_stop)
-        set_rise(ngspice, hierarchy, rise)
 
         stop, moved = heat_stop, []
-        for update in range(1, MOST_UPDATES + 1):
+        for count in range(1, MOST_WINDOWS + 1):
+            set_rise(ngspice, hierarchy, rise)
             first = last
             last = ngspice.stop(stop + window_length)
             names = ngspice.write_window(plot, vectors, first - 4, last - 1, raw)
@@ -238,18 +238,17 @@ def run_stair(ngspice, corner, hierarchy, rise, quiescent):
             span = (stop, stop + window_length)
             pout = window.pout(*span)
             moved.append(moved_db(pout_before, pout))
-            if abs(moved[-1]) < UPDATE_TOLERANCE_DB:
+            if abs(moved[-1]) < SETTLED_DB:
                 break
-            if update == MOST_UPDATES:
-                raise SimulationError(f"level {available:g} dBm: the junction temperatures did not "
-                                      f"settle in {MOST_UPDATES} updates (Pout moved {moved} dB)")
+            if count == MOST_WINDOWS:
+                raise SimulationError(f"level {available:g} dBm had not settled after {count} windows "
+                                      f"(Pout moved {moved[-1]:+.3f} dB in the last)")
             rise = window.rises(hierarchy, *span)
-            set_rise(ngspice, hierarchy, rise)
-            pout_before, stop = pout, stop + window_length
+            pout_before, stop = pout, span[1]
 
         nets = [hierarchy.vbias] + hierarchy.cascode_bases + hierarchy.carrier_bases
         drift = {net: value - quiescent[net] for net, value in window.means(nets, *span).items()}
-        steps.append(Step(available, window.level(hierarchy, *span), span, update, rise, moved,
+        steps.append(Step(available, window.level(hierarchy, *span), span, count, rise, moved,
                           drift, window.stress(hierarchy, *span)))
         first = last
         begin = span[1]
@@ -316,12 +315,12 @@ def main():
         **at_psat.stress,
         "pin_sat_dbm": summary.pin_sat_dbm,
         "rcar_low_ohm": float(np.interp(summary.pin_sat_dbm - 20, levels.pin_dbm, levels.r_carrier)),
-        "psat_level_dbm": at_psat.available_dbm,
+        "hold_level_dbm": at_psat.available_dbm,
         "rise_max_k": float(np.max(at_psat.rise_k)),
         "quiescent_rise_max_k": float(np.max(rise)),
         "levels": len(steps),
-        "updates": sum(step.updates for step in steps),
-        "update_moved_max_db": max(abs(step.moved_db[0]) for step in steps),
+        "windows": sum(step.windows for step in steps),
+        "first_update_max_db": max(abs(step.moved_db[0]) for step in steps),
         "trim_code": code,
         "stair_cpu_s": stair_cpu,
         "cpu_s": cpu.ru_utime + cpu.ru_stime,

@@ -42,7 +42,8 @@ class RawPlot:
         if key.startswith("@"):
             return self._index.get(f"i({key})")
         if not key.startswith(("v(", "i(")):
-            return self._index.get(f"v({key})")
+            found = self._index.get(f"v({key})")
+            return self._index.get(f"i({key})") if found is None else found
         return None
 
     def __getitem__(self, name):

@@ -40,7 +40,8 @@ def test_windows_of_a_paused_transient(ngspice, tmp_path):
     assert 9 * PERIOD < time[-1] < 9 * PERIOD + 2 * STEP
     assert len(time) == last - first + 4
     assert plot[names["v(a)"]] == pytest.approx(np.sin(2 * np.pi * F0 * time), abs=1e-6)
-    assert len(plot[f"i({names['i(v1)']})"]) == len(time)
+    assert plot[names["i(v1)"]] is plot[f"i({names['i(v1)']})"]
+    assert len(plot[names["i(v1)"]]) == len(time)
 
     # the save list survives the stops and the transient goes on
     assert "save" in " ".join(ngspice.run(["status"]))
