@@ -64,7 +64,10 @@ class Hierarchy:
         self.sense = top_net(replica_ports["sense"])
         self.ref = top_net(replica_ports["ref"])
 
-        name, doherty_nodes = instances(subckts, "molvane_analog", "doherty")[0]
+        doherty = instances(subckts, "molvane_analog", "doherty")
+        if len(doherty) != 1:
+            raise NetlistError("molvane_analog must hold one doherty")
+        name, doherty_nodes = doherty[0]
         self.doherty = f"{instance}.{name}"
         doherty_net = _scope(subckts, "doherty", self.doherty, [top_net(node) for node in doherty_nodes])
         self.ground = {node for node in subckts["doherty"][0] + ["0"] if doherty_net(node) == "0"}
