@@ -49,6 +49,7 @@ signoff: all
 HOLD_CORNERS ?= tt slow_hot
 HOLD_RECORD  := runs/hold.txt
 HOLD_CONFIG  := build/hold/molvane_hold.toml
+HOLD_RUNS    := build/signoff/molvane_hold.sim.power/spec/power
 
 hold: all
 	@mkdir -p build/hold $(dir $(HOLD_RECORD))
@@ -62,7 +63,7 @@ hold: all
 	  echo "$$command"; \
 	  if env POWER_HOLD=1 signoff sim $(HOLD_CONFIG) power --corner $$corner --samples 0 > $$log 2>&1; \
 	  then result=finished; else result=failed; fi; \
-	  figures=$$(grep "^power $$corner: " $$log | sed 's/^power [a-z_]*: //; s/, /\n/g; s/=/ = /g'); \
+	  figures=$$(grep -s -E '^[a-z_]+ = ' $(HOLD_RUNS)/$$corner/command.log); \
 	  { echo "## $$corner, started $$started"; \
 	    echo "commit: $$commit"; \
 	    echo "command: $$command"; \
