@@ -61,14 +61,13 @@ hold: all
 	  commit=$$(git rev-parse --short HEAD); \
 	  git diff --quiet HEAD -- benches rfmeas spice xschem signoff || commit="$$commit with local changes"; \
 	  echo "$$command"; \
-	  if env POWER_HOLD=1 signoff sim $(HOLD_CONFIG) power --corner $$corner --samples 0 > $$log 2>&1; \
-	  then result=finished; else result=failed; fi; \
+	  env POWER_HOLD=1 signoff sim $(HOLD_CONFIG) power --corner $$corner --samples 0 > $$log 2>&1; \
 	  figures=$$(grep -s -E '^[a-z_]+ = ' $(HOLD_RUNS)/$$corner/command.log); \
 	  { echo "## $$corner, started $$started"; \
 	    echo "commit: $$commit"; \
 	    echo "command: $$command"; \
-	    echo "result: $$result"; \
-	    if [ -n "$$figures" ]; then echo "$$figures"; else tail -n 5 $$log; fi; \
+	    if [ -n "$$figures" ]; then echo "result: finished"; echo "$$figures"; grep '^row ' $$log; \
+	    else echo "result: failed"; tail -n 5 $$log; fi; \
 	    echo; } >> $(HOLD_RECORD); \
 	  tail -n 3 $$log; \
 	done
