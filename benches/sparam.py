@@ -12,7 +12,8 @@ from rfmeas.bench import Corner, Hierarchy, Ngspice, SimulationError, deck_head,
 
 F0 = 79e9
 SWEEP = "sp lin 319 1g 160g"            # 0.5 GHz steps, 79 GHz on the grid
-FULL_DRIVE_AMPS = 20e-3                 # auxiliary average current at full drive, both sides
+AUX_FULL_AMPS = 20e-3                   # auxiliary average current at full drive, both sides
+CARRIER_FULL_AMPS = 40e-3               # carrier average current at Psat, both sides
 S_VECTORS = " ".join(f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
 
 
@@ -28,18 +29,24 @@ def deck(corner, hierarchy):
         "Vport3 rf_outn 0 dc 0 ac 0 portnum 3 z0 50",
         "",
         "* FULL-DRIVE BIAS",
-        "* Rforce stays open for the calibrated state. For the full-drive state it is set to",
-        "* 1 ohm and Vforce lifts vbias until the auxiliary draws its full-drive average current.",
+        "* Each forcing resistor stays open for the calibrated state. For a full-drive state",
+        "* it is set to 1 ohm and its source lifts vbias, or the carrier's bias node, until",
+        "* that core draws its average current at full drive.",
         "Vforce force_source 0 0",
         f"Rforce force_source {hierarchy.vbias} 1e12",
+        "Vforce_car force_car_source 0 0",
+        f"Rforce_car force_car_source {hierarchy.carrier_bias} 1e12",
         "",
         ".control",
         "set num_threads=1",
     ]
     lines += trim.search_lines()
     lines += [f"let aux_amps = {probe_sum(hierarchy.aux_emitter)}",
+              f"let carrier_amps = {probe_sum(hierarchy.carrier_emitter)}",
               "print aux_amps",
+              "print carrier_amps",
               f"print v({hierarchy.vbias})",
+              f"print v({hierarchy.carrier_bias})",
               SWEEP,
               f"write sparam_cal.raw {S_VECTORS}",
               ".endc",
@@ -51,19 +58,19 @@ def probe_sum(probes):
     return " + ".join(f"({sign}*{name})" for name, sign in probes)
 
 
-def full_drive_bias(ngspice, hierarchy, start):
-    """Bisect the forcing voltage on vbias for the full-drive auxiliary current."""
+def force_current(ngspice, source, resistor, probes, target, start):
+    """Bisect a forcing source behind 1 ohm until the probed core current reaches target."""
     low, high = start, start + 0.4
-    ngspice.run(["alter rforce = 1"])
+    ngspice.run([f"alter {resistor} = 1"])
     for _ in range(12):
         middle = 0.5 * (low + high)
-        lines = ngspice.run([f"alter vforce = {middle:.6f}", "op",
-                             f"let aux_amps = {probe_sum(hierarchy.aux_emitter)}", "print aux_amps"])
-        if printed(lines, "aux_amps") > FULL_DRIVE_AMPS:
+        lines = ngspice.run([f"alter {source} = {middle:.6f}", "op",
+                             f"let amps = {probe_sum(probes)}", "print amps"])
+        if printed(lines, "amps") > target:
             high = middle
         else:
             low = middle
-    return printed(lines, "aux_amps"), middle
+    return printed(lines, "amps"), middle
 
 
 def figures_of(raw):
@@ -87,31 +94,41 @@ def main():
         code = printed(lines, "trim_code")
         aux_cal = printed(lines, "aux_amps")
         vbias_cal = printed(lines, f"v({hierarchy.vbias})")
-        aux_full, vforce = full_drive_bias(ngspice, hierarchy, vbias_cal)
+        carrier_cal = printed(lines, "carrier_amps")
+        carrier_bias = printed(lines, f"v({hierarchy.carrier_bias})")
+        aux_full, vforce = force_current(ngspice, "vforce", "rforce", hierarchy.aux_emitter,
+                                         AUX_FULL_AMPS, vbias_cal)
         ngspice.run([SWEEP, f"write sparam_full.raw {S_VECTORS}"])
+        carrier_full, _ = force_current(ngspice, "vforce_car", "rforce_car", hierarchy.carrier_emitter,
+                                        CARRIER_FULL_AMPS, carrier_bias)
+        ngspice.run([SWEEP, f"write sparam_both.raw {S_VECTORS}"])
     finally:
         ngspice.close()
 
     differential, common, band, s3 = figures_of(corner.folder / "sparam_cal.raw")
-    full_differential, full_common, _, _ = figures_of(corner.folder / "sparam_full.raw")
-    mu_cal, _ = lowest_mu(differential, common)
-    mu_full, _ = lowest_mu(full_differential, full_common)
-    every = [mu(two_port) for two_port in (differential, common, full_differential, full_common)]
+    states = [differential, common]
+    for name in ("sparam_full.raw", "sparam_both.raw"):
+        states += figures_of(corner.folder / name)[:2]
+    lows = [lowest_mu(*states[index:index + 2])[0] for index in (0, 2, 4)]
+    every = [mu(two_port) for two_port in states]
     worst = np.unravel_index(np.argmin(every), np.shape(every))
     frequency = np.real(read_plot(corner.folder / "sparam_cal.raw").scale)
 
     report({
         "gain_db": gain_db(differential)[band],
         "s11_db": 20 * np.log10(abs(s3[band, 0, 0])),
-        "mu_min": min(mu_cal, mu_full),
-        "mu_cal": mu_cal,
-        "mu_full": mu_full,
-        "mu_dm": lowest_mu(differential, full_differential)[0],
-        "mu_cm": lowest_mu(common, full_common)[0],
+        "mu_min": min(lows),
+        "mu_cal": lows[0],
+        "mu_full": lows[1],
+        "mu_both_full": lows[2],
+        "mu_dm": lowest_mu(*states[0::2])[0],
+        "mu_cm": lowest_mu(*states[1::2])[0],
         "mu_min_ghz": frequency[worst[1]] / 1e9,
         "trim_code": code,
         "aux_cal_ma": 1e3 * aux_cal,
         "aux_full_ma": 1e3 * aux_full,
+        "carrier_cal_ma": 1e3 * carrier_cal,
+        "carrier_full_ma": 1e3 * carrier_full,
         "vbias_full_v": vforce,
     })
 

@@ -91,6 +91,10 @@ class Hierarchy:
 
         aux_emitters = [node for port, node in aux_ports.items() if port.startswith("ve")]
         self.aux_emitter = self._return_current(subckts, self.doherty, aux_emitters, aux_name)
+        carrier_emitters = [node for port, node in carrier_ports.items() if port.startswith("ve")]
+        self.carrier_emitter = self._return_current(subckts, self.doherty, carrier_emitters,
+                                                    carrier_name)
+        self.carrier_bias = f"{self.carrier_path}.bias"
 
         # DEVICES
         self.devices = list(devices(subckts, "molvane_analog", instance, nodes))
@@ -234,7 +238,9 @@ def deck_head(title, corner):
 
 
 # NGSPICE IN PIPE MODE
-ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|"
+# A singular matrix at the first iteration of an operating point is only a
+# warning: ngspice then steps gmin and goes on. Its failure is what counts.
+ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|stepping failed|aborted|"
                    r"no such vector|no convergence", re.I)
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rfmeas import read_plot
-from rfmeas.bench import Ngspice
+from rfmeas.bench import ERROR, Ngspice
 from rfmeas.stair import Levels, StairError, join_levels
 
 F0 = 79e9
@@ -64,3 +64,16 @@ def test_join_levels_keeps_the_order():
     assert list(joined.r_carrier) == [5.0, 14.0, 104.0]
     with pytest.raises(StairError):
         join_levels([])
+
+
+@pytest.mark.parametrize("line, fatal", [
+    ("Warning: singular matrix:  check node n.x1.nr1#i1", False),
+    ("Note: Dynamic gmin stepping completed", False),
+    ("Warning: Dynamic gmin stepping failed", True),
+    ("Warning: source stepping failed", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 2.003e-07", True),
+    ("run simulation(s) aborted", True),
+    ("tran simulation interrupted", False),
+])
+def test_only_failed_analyses_are_errors(line, fatal):
+    assert bool(ERROR.search(line)) is fatal

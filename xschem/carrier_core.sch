@@ -47,13 +47,12 @@ T {about 600 ohm, RC
 stabilisation} -90 -130 0 0 0.2 0.2 {}
 T {137 fF, bypasses
 Rstab at 79 GHz} -110 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 -20 2 0 {name=Rfeed_p w=1u l=2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 -20 2 0 {name=Rfeed_p w=1u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 60 -160 60 -50 {lab=base_p}
 N 60 10 60 100 {lab=bias}
-T {low feed, so the base moves
-under 5 mV at full drive;
-the mirror loop holds
-the DC} -150 20 0 0 0.2 0.2 {}
+T {about 200 ohm, stiff base
+feed; RF loss under 0.2 dB;
+the mirror loop holds the DC} -150 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 110 -20 0 0 {name=Rsense_p w=0.5u l=10u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 110 -160 110 -50 {lab=base_p}
 N 110 10 110 50 {lab=ref_base}
@@ -126,7 +125,7 @@ N 1740 -160 1690 -160 {lab=base_n}
 N 1690 -160 1640 -160 {lab=base_n}
 N 1640 -160 1480 -160 {lab=base_n}
 C {lab_wire.sym} 1710 -160 0 0 {name=l9 sig_type=std_logic lab=base_n}
-C {sg13g2_pr/rppd.sym} 1740 -20 2 0 {name=Rfeed_n w=1u l=2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1740 -20 2 0 {name=Rfeed_n w=1u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1740 -160 1740 -50 {lab=base_n}
 N 1740 10 1740 100 {lab=bias}
 C {sg13g2_pr/rppd.sym} 1690 -20 0 1 {name=Rsense_n w=0.5u l=10u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -195,11 +194,18 @@ C {sg13g2_pr/rppd.sym} 2800 -540 0 0 {name=Rref_ppd w=2u l=3.5u model=rppd body=
 N 2800 -600 2800 -570 {lab=vcc}
 N 2800 -510 2800 -480 {lab=ref_mid}
 C {lab_pin.sym} 2800 -500 0 0 {name=l21 sig_type=std_logic lab=ref_mid}
-C {sg13g2_pr/rhigh.sym} 2800 -450 0 0 {name=Rref_high w=2u l=0.7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -450 0 0 {name=Rref_high w=3u l=1.1u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {about 490 ohm, rppd share
 of the reference resistor} 2620 -580 0 0 0.2 0.2 {}
 T {rhigh share raises
 the current when hot} 2910 -480 0 0 0.2 0.2 {}
+N 2690 -380 2690 -360 {lab=ref}
+C {sg13g2_pr/cap_cmim.sym} 2690 -330 0 0 {name=Cref model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+N 2690 -300 2690 -280 {lab=gnd}
+C {lab_pin.sym} 2690 -280 0 0 {name=l45 sig_type=std_logic lab=gnd}
+T {about 5 pF, dominant pole;
+ref rises slowly at enable,
+so the CE bases never overshoot} 2420 -520 0 0 0.2 0.2 {}
 N 2800 -420 2800 -400 {lab=ref}
 N 2800 -400 2800 -380 {lab=ref}
 N 2800 -380 2800 -330 {lab=ref}
@@ -214,13 +220,12 @@ N 2840 -300 2880 -300 {lab=ref_base}
 C {lab_wire.sym} 2850 -300 0 0 {name=l25 sig_type=std_logic lab=ref_base}
 N 2880 -300 2880 -180 {lab=ref_base}
 N 2880 -180 2880 50 {lab=ref_base}
-C {sg13g2_pr/cap_cmim.sym} 2850 -180 1 0 {name=Csense model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2850 -180 1 0 {name=Csense model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 N 2820 -180 2800 -180 {lab=gnd}
 N 2800 -240 2800 -180 {lab=gnd}
 T {Qref senses the CE bases,
 so the loop holds their DC
-level under drive; Csense
-sets the dominant pole} 2680 -140 0 0 0.2 0.2 {}
+level under drive} 2680 -140 0 0 0.2 0.2 {}
 N 2960 -200 2960 100 {lab=bias}
 C {sg13g2_pr/npn13G2.sym} 3100 -400 0 0 {name=Qbuffer model=npn13G2 spiceprefix=X Nx=1}
 N 2800 -400 3080 -400 {lab=ref}
