@@ -11,12 +11,15 @@ all: netlists rtl
 # LEAF NETLISTS
 netlists: $(NETLISTS)
 
+# Unit cells are netlisted into their parent's file, so they are not in CELLS.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o build/xschem --netlist_filename $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+build/xschem/bias_dac.spice: xschem/dac_switch_p.sch xschem/dac_switch_p.sym xschem/dac_switch_n.sch xschem/dac_switch_n.sym
 
 # CALIBRATION LOGIC
 rtl: build/rtl/cal_search.vvp
