@@ -73,10 +73,10 @@ if time[length(time) - 1] < 2999n
 end
 
 * STEP SIZE AT CODE 32
-meas tran at32 find v(vbias) at=1099n
-meas tran at33 find v(vbias) at=1299n
-let step_mv = 1000 * (at33 - at32)
-let quarter = (at33 - at32) / 4
+meas tran vbias_code32_v find v(vbias) at=1099n
+meas tran vbias_code33_v find v(vbias) at=1299n
+let step_mv = 1000 * (vbias_code33_v - vbias_code32_v)
+let quarter = (vbias_code33_v - vbias_code32_v) / 4
 echo step_at_32_mv = $&step_mv
 
 * SETTLING AFTER ENABLE AND AFTER EACH CODE CHANGE
@@ -84,8 +84,8 @@ echo step_at_32_mv = $&step_mv
 * change, counted from the change.
 let start = 51n
 let stop = 499n
-meas tran final find v(vbias) at=$&stop
-let outside = abs(v(vbias) - final) gt abs(quarter)
+meas tran vbias_settled find v(vbias) at=$&stop
+let outside = abs(v(vbias) - vbias_settled) gt abs(quarter)
 let last = vecmax(outside * (time ge start) * (time le stop) * time)
 if last < start
   let last = start
@@ -100,8 +100,8 @@ let index = 0
 while index < length(starts)
   let start = starts[index]
   let stop = ends[index]
-  meas tran final find v(vbias) at=$&stop
-  let outside = abs(v(vbias) - final) gt abs(quarter)
+  meas tran vbias_settled find v(vbias) at=$&stop
+  let outside = abs(v(vbias) - vbias_settled) gt abs(quarter)
   let last = vecmax(outside * (time ge start) * (time le stop) * time)
   if last < start
     let last = start
@@ -127,6 +127,7 @@ echo vbias_step85_mv = $&vbias_step85_mv
 echo vbias_step120_mv = $&vbias_step120_mv
 echo vbias_dip120_mv = $&vbias_dip120_mv
 
+* SETTLING AFTER EACH LOAD EDGE
 let settle_load_ns = 0
 compose starts values 1501n 2001n 2501n
 compose ends values 1999n 2499n 2999n
@@ -134,8 +135,8 @@ let index = 0
 while index < length(starts)
   let start = starts[index]
   let stop = ends[index]
-  meas tran final find v(vbias) at=$&stop
-  let outside = abs(v(vbias) - final) gt abs(quarter)
+  meas tran vbias_settled find v(vbias) at=$&stop
+  let outside = abs(v(vbias) - vbias_settled) gt abs(quarter)
   let last = vecmax(outside * (time ge start) * (time le stop) * time)
   if last < start
     let last = start

@@ -244,8 +244,9 @@ less the level shift is the
 unit's VBE at every corner} 2240 -280 0 0 0.2 0.2 {}
 T {50 fF Miller pole at the
 base: 85 to 95 degrees} 1960 -460 0 0 0.2 0.2 {}
-T {27.6 kohm, about 34 uA at tt, so 120 uA
-of load moves its current by 1.4%} 2240 -780 0 0 0.2 0.2 {}
+T {27.6 kohm, about 34 uA at tt; the follower's
+base current at 120 uA of load is 1.5% of it at
+slow_hot, a 1 mV error that no loop gain removes} 2240 -800 0 0 0.2 0.2 {}
 N 2200 -640 2360 -640 {lab=drive}
 C {sg13g2_pr/npn13G2.sym} 2380 -640 0 0 {name=Qfollow model=npn13G2 spiceprefix=X Nx=1}
 N 2400 -670 2400 -850 {lab=vcc}
@@ -257,7 +258,7 @@ N 2500 -540 2500 -500 {lab=vbias}
 N 2500 -440 2500 700 {lab=gnd}
 T {collector on vcc; inside the loop,
 its VBE step under load is divided
-by the loop gain of about 10} 2460 -700 0 0 0.2 0.2 {}
+by the loop gain, 18 to 25 dB} 2460 -700 0 0 0.2 0.2 {}
 T {3.2 kohm, about 200 uA standing at tt;
 2 um wide for the current; holds vbias
 at ground when the follower is off} 2540 -480 0 0 0.2 0.2 {}
