@@ -21,6 +21,7 @@ build/xschem/%.spice: xschem/%.sch
 
 build/xschem/aux_core.spice: xschem/aux_unit.sch xschem/aux_unit.sym
 build/xschem/replica.spice: xschem/replica_unit.sch xschem/replica_unit.sym
+build/xschem/bias_dac.spice: xschem/dac_switch_p.sch xschem/dac_switch_p.sym xschem/dac_switch_n.sch xschem/dac_switch_n.sym
 
 # CALIBRATION LOGIC
 rtl: build/rtl/cal_search.vvp
