@@ -4,7 +4,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl check test sequences sim signoff hold clean
+.PHONY: all netlists rtl check test sequences sim signoff hold corners clean
 
 all: netlists rtl
 
@@ -44,8 +44,14 @@ sim: all
 	signoff sim signoff/molvane.toml calibrate --corner tt --samples 0
 	signoff sim signoff/molvane.toml power --corner tt --samples 0
 
+# Every configuration in signoff/ except the locked limits files it includes.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/molvane.toml
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # LONG HOLD AT PSAT
 # The 30 ns hold with self-heating on checks the settled stair and runs outside CI.
@@ -54,7 +60,6 @@ signoff: all
 HOLD_CORNERS ?= tt slow_hot
 HOLD_RECORD  := runs/hold.txt
 HOLD_CONFIG  := build/hold/molvane_hold.toml
-HOLD_RUNS    := build/signoff/molvane_hold.sim.power/spec/power
 
 hold: all
 	@mkdir -p build/hold $(dir $(HOLD_RECORD))
@@ -66,8 +71,8 @@ hold: all
 	  commit=$$(git rev-parse --short HEAD); \
 	  git diff --quiet HEAD -- benches rfmeas spice xschem signoff || commit="$$commit with local changes"; \
 	  echo "$$command"; \
-	  env POWER_HOLD=1 signoff sim $(HOLD_CONFIG) power --corner $$corner --samples 0 > $$log 2>&1; \
-	  figures=$$(grep -s -E '^[a-z_]+ = ' $(HOLD_RUNS)/$$corner/command.log); \
+	  env POWER_HOLD=1 signoff sim $(HOLD_CONFIG) power --corner $$corner --samples 0 --out build/hold/$$corner > $$log 2>&1; \
+	  figures=$$(grep -s -E '^[a-z_]+ = ' build/hold/$$corner/spec/power/$$corner/command.log); \
 	  { echo "## $$corner, started $$started"; \
 	    echo "commit: $$commit"; \
 	    echo "command: $$command"; \
@@ -76,6 +81,30 @@ hold: all
 	    echo; } >> $(HOLD_RECORD); \
 	  tail -n 3 $$log; \
 	done
+
+# CROSSED CORNERS
+# Each block's shortest bench once at the crossings of corners/crossed.toml,
+# outside CI. Each run appends its figures and row verdicts, or its failure,
+# to the record.
+CROSSED_CORNERS ?= fast_hot_low slow_cold_high passive_slow_active_fast passive_fast_active_slow
+CROSSED_BENCHES ?= sparam dac_window midcode loops calibrate
+CROSSED_RECORD  := runs/corners.txt
+
+corners: all
+	@mkdir -p build/corners $(dir $(CROSSED_RECORD))
+	@commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- benches rfmeas spice xschem signoff corners || commit="$$commit with local changes"; \
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim corners/crossed.toml $$0 --corner $$1 --samples 0 -j 1 \
+	    --out build/corners/$$0.$$1 > build/corners/$$0.$$1.log 2>&1; echo $$? > build/corners/$$0.$$1.rc'; \
+	{ echo "## crossed corners, finished $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "commit: $$commit"; \
+	  for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    log=build/corners/$$bench.$$corner.log; \
+	    echo "### $$bench at $$corner, exit $$(cat build/corners/$$bench.$$corner.rc)"; \
+	    grep -E "^$$bench $$corner: |^row " $$log || tail -n 5 $$log; \
+	  done; done; echo; } >> $(CROSSED_RECORD); \
+	tail -n 60 $(CROSSED_RECORD)
 
 clean:
 	rm -rf build

@@ -1,26 +1,31 @@
-* Molvane bias DAC window, steps and supply shift, whole IP at rest
+* Molvane bias DAC window, steps and supply shift from a slow code stair
 
 .include $ROOT/spice/molvane.sp
 
 * SUPPLIES
-Vvcc vcc_source 0 {vdd}
+* vcc sits at 2.3 V from the start, steps to 2.7 V at 200 ns for the supply
+* shift at code 32, and returns to the corner's vcc at 400 ns.
+Vvcc vcc_source 0 PWL(0 2.3 200n 2.3 210n 2.7 400n 2.7 410n {vdd})
 Rvcc vcc_source vcc 0.2
 Vvdd vdd_source 0 {vdd_low}
 Rvdd vdd_source vdd 0.5
 
-* ENABLED, CODE FROM THE SWEEP
-* The sweep index runs through the Gray sequence, so that one code input
-* changes from one point to the next. Whole code steps of several inputs at
-* once made most points at slow_hot fall back to gmin stepping.
-Ven en_source 0 {vdd_low}
+* ENABLE AND CODE STAIR
+* The operating point is taken with en low and code 32, which converges at
+* once; .op and DC sweeps with the DAC on fell back to gmin stepping at every
+* point and hung at some codes. en rises at 10 ns. From 500 ns each 100 ns
+* holds the next code of the Gray sequence, so one code input moves at each
+* step with a 1 ns edge, and vbias is read 1 ns before the next step, after
+* more than the 65 ns that a code step takes to settle to a quarter step at
+* slow_hot. Index k holds from 500 + 100 k ns.
+Ven en_source 0 PWL(0 0 10n 0 11n {vdd_low})
 Ren en_source en_d 100
-Vindex index 0 0
-Bcode5 code5_source 0 V = {vdd_low} * abs(floor(v(index)/32 + 0.01) - 2*floor(v(index)/64 + 0.01) - floor(v(index)/64 + 0.01) + 2*floor(v(index)/128 + 0.01))
-Bcode4 code4_source 0 V = {vdd_low} * abs(floor(v(index)/16 + 0.01) - 2*floor(v(index)/32 + 0.01) - floor(v(index)/32 + 0.01) + 2*floor(v(index)/64 + 0.01))
-Bcode3 code3_source 0 V = {vdd_low} * abs(floor(v(index)/8 + 0.01) - 2*floor(v(index)/16 + 0.01) - floor(v(index)/16 + 0.01) + 2*floor(v(index)/32 + 0.01))
-Bcode2 code2_source 0 V = {vdd_low} * abs(floor(v(index)/4 + 0.01) - 2*floor(v(index)/8 + 0.01) - floor(v(index)/8 + 0.01) + 2*floor(v(index)/16 + 0.01))
-Bcode1 code1_source 0 V = {vdd_low} * abs(floor(v(index)/2 + 0.01) - 2*floor(v(index)/4 + 0.01) - floor(v(index)/4 + 0.01) + 2*floor(v(index)/8 + 0.01))
-Bcode0 code0_source 0 V = {vdd_low} * abs(floor(v(index) + 0.01) - 2*floor(v(index)/2 + 0.01) - floor(v(index)/2 + 0.01) + 2*floor(v(index)/4 + 0.01))
+Vcode5 code5_source 0 PWL(0 {vdd_low} 500n {vdd_low} 501n 0 3700n 0 3701n {vdd_low})
+Vcode4 code4_source 0 PWL(0 0 2100n 0 2101n {vdd_low} 5300n {vdd_low} 5301n 0)
+Vcode3 code3_source 0 PWL(0 0 1300n 0 1301n {vdd_low} 2900n {vdd_low} 2901n 0 4500n 0) r=1300n
+Vcode2 code2_source 0 PWL(0 0 900n 0 901n {vdd_low} 1700n {vdd_low} 1701n 0 2500n 0) r=900n
+Vcode1 code1_source 0 PWL(0 0 700n 0 701n {vdd_low} 1100n {vdd_low} 1101n 0 1500n 0) r=700n
+Vcode0 code0_source 0 PWL(0 0 600n 0 601n {vdd_low} 800n {vdd_low} 801n 0 1000n 0) r=600n
 Rcode5 code5_source code5_d 100
 Rcode4 code4_source code4_d 100
 Rcode3 code3_source code3_d 100
@@ -42,16 +47,29 @@ xload_cmp cmp_n cmp vdd 0 sg13g2_inv_1
 
 .save v(xdut.vbias) v(xdut.sense) v(xdut.ref)
 
+.tran 1n 6900n 0 2n
+
 .control
-dc Vindex 0 63 1
-if length(v(xdut.vbias)) < 64
-  echo the code sweep stopped early and no figure is printed
+run
+if time[length(time) - 1] < 6899n
+  echo the transient stopped before 6.9 us and no figure is printed
   quit 1
 end
+linearize v(xdut.vbias) v(xdut.sense) v(xdut.ref)
+let read_vbias = vector(64)
+let read_excess = vector(64)
+let point = 0
+while point < 64
+  let read_vbias[point] = v(xdut.vbias)[599 + 100 * point]
+  let read_excess[point] = v(xdut.sense)[599 + 100 * point] - v(xdut.ref)[599 + 100 * point]
+  let point = point + 1
+end
+let supply_low = v(xdut.vbias)[199]
+let supply_high = v(xdut.vbias)[399]
 
 * BACK TO CODE ORDER
-let gray_vbias = v(xdut.vbias)
-let gray_excess = v(xdut.sense) - v(xdut.ref)
+let gray_vbias = read_vbias
+let gray_excess = read_excess
 let vbias = vector(64)
 let excess = vector(64)
 let point = 0
@@ -121,13 +139,8 @@ else
 end
 
 * SUPPLY SHIFT AT CODE 32
-* Index 63 of the Gray sequence is code 32.
-alter Vindex dc = 63
-dc Vvcc 2.3 2.7 0.4
-if length(v(xdut.vbias)) = 2
-  let supply_shift_mv = 1000 * (v(xdut.vbias)[1] - v(xdut.vbias)[0])
-  echo supply_shift_mv = $&supply_shift_mv
-end
+let supply_shift_mv = 1000 * (supply_high - supply_low)
+echo supply_shift_mv = $&supply_shift_mv
 .endc
 
 .end

@@ -21,12 +21,12 @@ from rfmeas.thermal import (junction_rise, largest_across, largest_magnitude, mo
 F0 = 79e9
 PERIOD = 1 / F0
 STEP = PERIOD / 32
-AVAILABLE_DBM = np.concatenate(([-14.0, -10.0, -6.0], np.arange(-2.0, 22.1, 2.0)))
+AVAILABLE_DBM = np.concatenate(([-14.0, -8.0], np.arange(-2.0, 22.1, 2.0)))
 STOP_COMPRESSION_DB = 3.5
-SETTLE_PERIODS = 10                                 # after each change of drive
-HEAT_PERIODS = 10                                   # dissipation read before the first update
-WINDOW_PERIODS = 20                                 # FFT window, after each update
-SETTLED_DB = 0.02                                   # Pout change between windows of a read level
+SETTLE_PERIODS = 8                                  # after each change of drive
+HEAT_PERIODS = 8                                    # dissipation read before the first update
+WINDOW_PERIODS = 16                                 # FFT window, after each update
+SETTLED_DB = 0.05                                   # Pout change between windows of a read level
 MOST_WINDOWS = 16
 RAMP_TIME = 2e-12                                   # generator amplitude RC, against steps in drive
 
@@ -73,7 +73,7 @@ def deck(corner, hierarchy, cells):
     lines = [f"Molvane 79 GHz power stair at {corner.name}", f".include {corner.header}",
              f".include {cells}", "", ".param hbt_selft=1"]
     lines += dut_lines(corner)
-    lines += ["", "* CODE INPUTS"] + trim.drive_lines()
+    lines += ["", "* CODE INPUTS"] + trim.drive_lines() + trim.nodeset_lines()
     lines += [
         "",
         "* GENERATOR AND LOAD",

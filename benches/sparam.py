@@ -20,7 +20,7 @@ S_VECTORS = " ".join(f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 
 def deck(corner, hierarchy):
     lines = deck_head(f"Molvane S-parameters at {corner.name}", corner)
     lines += dut_lines(corner)
-    lines += ["", "* CODE INPUTS"] + trim.drive_lines()
+    lines += ["", "* CODE INPUTS"] + trim.drive_lines() + trim.nodeset_lines()
     lines += [
         "",
         "* PORTS",
@@ -59,18 +59,36 @@ def probe_sum(probes):
 
 
 def force_current(ngspice, source, resistor, probes, target, start):
-    """Bisect a forcing source behind 1 ohm until the probed core current reaches target."""
-    low, high = start, start + 0.4
+    """Lift a forcing source behind 1 ohm until the probed core current reaches target.
+
+    The core current grows about exponentially with the forced voltage, so
+    the search is a secant on its logarithm, started from one thermal voltage
+    step per e-fold at 27 C. It stops within 2% of target and fails after
+    eight operating points.
+    """
     ngspice.run([f"alter {resistor} = 1"])
-    for _ in range(12):
-        middle = 0.5 * (low + high)
-        lines = ngspice.run([f"alter {source} = {middle:.6f}", "op",
+
+    def current_at(volts):
+        lines = ngspice.run([f"alter {source} = {volts:.6f}", "op",
                              f"let amps = {probe_sum(probes)}", "print amps"])
-        if printed(lines, "amps") > target:
-            high = middle
-        else:
-            low = middle
-    return printed(lines, "amps"), middle
+        return printed(lines, "amps")
+
+    volts = start
+    amps = current_at(volts)
+    slope = 0.026                      # volts per e-fold of current
+    for _ in range(8):
+        if abs(np.log(target / amps)) < 0.02:
+            return amps, volts
+        step = float(np.clip(slope * np.log(target / amps), -0.1, 0.1))
+        new_volts = volts + step
+        new_amps = current_at(new_volts)
+        if new_amps > 0 and amps > 0 and abs(np.log(new_amps / amps)) > 1e-3:
+            slope = max(step / np.log(new_amps / amps), 0.005)
+        volts, amps = new_volts, new_amps
+    if abs(np.log(target / amps)) < 0.02:
+        return amps, volts
+    raise SimulationError(f"forcing {source} reached {amps:.4g} A, not {target:.4g} A, "
+                          "in eight operating points")
 
 
 def figures_of(raw):

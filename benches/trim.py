@@ -45,6 +45,20 @@ def drive_lines(code=32, node="code{bit}_d", supply="vdd_low",
     return lines
 
 
+# A starting point for the bias DAC's loop at a typical code: the multiplier's
+# base and tap near one VBE, its string top and the follower's base one VBE
+# above vbias. Without it, a cold start of .op with self-heating on falls back
+# to gmin stepping, which at some codes (24 at tt) ran for minutes without end.
+DAC_NODESET = {"xdac.top": 1.58, "xdac.drive": 1.58, "xdac.base": 0.85,
+               "xdac.tap": 0.85, "vbias": 0.73}
+
+
+def nodeset_lines(instance="xdut"):
+    """One .nodeset line for the bias DAC's loop inside INSTANCE."""
+    return [".nodeset " + " ".join(
+        f"v({instance}.{node})={volts}" for node, volts in DAC_NODESET.items())]
+
+
 def search_lines(instance="xdut", sense="sense", ref="ref", name="trim_code"):
     """ngspice .control lines of the six-step search.
 

@@ -131,3 +131,107 @@ Second review
        be at least 1 ns long at the pin.
      - sequence runs with en dropped mid-search and with an 80 ns low
        pulse between clock edges after calibration
+
+Third review
+------------
+
+The first cut was reviewed again after its sign-off run, with the figures of
+that run. The fixes below are in the schematics and benches of this revision;
+the runs named in the last column are the ones whose figures stand in the
+README and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Psat and PAE in back-off were read 0.25 to 0.5 ns into each 0.5 ns
+       level, against a junction thermal time constant of about 5 ns. The
+       30 ns hold at Psat lost 0.62 dB at slow_hot.
+     - blocks psat and pae_backoff at slow_hot
+     - The stair runs with self-heating off and each HBT's dtemp set from its
+       own mean dissipation, updated window by window until Pout moves by
+       less than 0.05 dB; the 30 ns hold with self-heating on is the make
+       target ``make hold``, whose record the stair must meet within 0.2 dB.
+     - power at every corner; ``make hold`` at tt and slow_hot, in the
+       committed hold record
+   * - R2
+     - vbias sagged 43 to 58 mV under drive and collapsed above 110 uA; the
+       carrier base sagged 68 mV through its feed.
+     - blocks function at slow_hot; costs Psat and PAE
+     - The DAC's follower has its collector on vcc and sits inside the VBE
+       multiplier's loop; the carrier's base feed is a base loop with a
+       dominant pole at its reference.
+     - dac_step (vbias_step120_mv), power (vbias_drift_mv,
+       carrier_base_drift_mv) at every corner
+   * - R3
+     - With a fixed target the auxiliary's turn-on drive scales with VT, so
+       zcar_ratio was 0.833 at slow_hot.
+     - blocks function at slow_hot
+     - Stiff vbias first (R2). zcar_ratio was run again at every corner; the
+       remaining miss at slow_hot and the attempts against it are in
+       Design failures (RF path) and on the
+       pending list. No temperature law for the
+       target is in this revision.
+     - power at every corner (zcar_ratio, rcar_low_ohm)
+   * - R4
+     - Both sides' emitters joined at one pin, so the differential signal saw
+       no emitter wiring.
+     - gain at slow_hot optimistic
+     - Each core brings out ve_p and ve_n, each with 1 pH of per-side wiring
+       beside an 8 pH shared return in the RF level, taken from the
+       floorplan in which the p and n groups face each other across one
+       emitter bar.
+     - sparam and power at every corner
+   * - R5
+     - The DAC string was rsil under an rppd top; the specification names an
+       rppd string.
+     - specification deviation
+     - rppd string throughout: a coarse string of eight segments and a fine
+       string of eight, each with its own switch tree.
+     - dac_window and midcode at every corner
+   * - R6
+     - One power run took 38 to 45 CPU minutes, and CI 71 minutes; 72% of
+       each RF step went into the 252 tap-tree MOS of the DAC.
+     - blocks every later part
+     - The DAC decodes with 28 pass MOS and 6 inverters, by design. The hold
+       left CI. Each bench run takes at most 10 CPU minutes.
+     - CPU time of each bench at tt and CI wall time, in the revision's
+       closing record
+   * - R7
+     - One cascode-base wiring element fed both sides of each core, so the
+       common mode had no base damping: mu 0.658 at fast_cold with the
+       auxiliary at full drive. The carrier's full-drive state was never
+       checked.
+     - blocks mu
+     - A common rppd stopper at the CB bases of each core; sparam checks mu
+       in three states: calibrated, auxiliary at 20 mA, and both cores at
+       their full-drive average currents (carrier 40 mA).
+     - sparam at every corner (mu_cal, mu_full, mu_both_full)
+   * - R8
+     - The leaf schematics were written by a script, with labels and no
+       wires.
+     - review and layout work
+     - Every leaf cell is drawn by hand with wires, with unit cells placed by
+       bus instances for the auxiliary and replica units and the DAC switch;
+       wire loads are marked as estimates that LVS ignores. No script writes
+       a schematic.
+     - the netlists build from the drawn schematics in every CI run
+   * - R9
+     - The 79 GHz coupling, stabiliser and DC-block capacitors were
+       cap_cmim.
+     - minor
+     - cap_rfcmim in the 79 GHz path; cap_cmim only for bias decoupling and
+       the DAC.
+     - gain and mu at every corner
+   * - R10
+     - Stress at the model's edges was never printed.
+     - minor, caveat
+     - The power bench prints vcb_peak_v, vce_ce_peak_v, vbe_aux_reverse_v
+       and lv_max_v at Psat.
+     - power at every corner

@@ -31,6 +31,38 @@ RF path
   48 ohm at tt and more at slow_hot. Nx=6 at 0.84 mA gives 38 ohm at tt and
   54 ohm at slow_hot, still above the 50 ohm aim there.
 
+- **Per-side CB base stoppers.** An rppd stopper at each side's CB bases damped
+  the common mode but also the differential signal, and cost about 3 dB of gain
+  at tt in a scratch run. One stopper from the common cb pin to both sides'
+  bases damps only the common mode and is what the cores carry.
+- **RF capacitors after the change to cap_rfcmim.** cap_rfcmim of the old
+  cap_cmim sizes shifted the matches, because its RF model adds series
+  inductance of the feed. The carrier input, stabiliser, auxiliary unit input
+  and cascode capacitors were resized and the matches retuned (carrier 60 pH
+  and 91 fF, auxiliary 30 pH and 119 fF), in single-frequency S21 sweeps.
+- **Carrier reference resistor in rhigh.** An rhigh reference resistor of
+  0.7 um length gave singular-matrix warnings at the operating point. It is
+  now 1.1 um long, and the bench code no longer counts a singular-matrix
+  warning, after which ngspice steps gmin and goes on, as a failure; a failed
+  gmin or source stepping still is one.
+- **Carrier turn-on with the base loop.** With the carrier's base loop and no
+  dominant pole, the calibrate run at slow_hot stopped with 'timestep too
+  small' 200 ns after en in 3 of 8 mismatch samples. About 5 pF of cap_cmim at
+  the reference makes the loop's pole dominant; the samples then run to their
+  end. 15 pF did the same but slowed the loop so that the power stair needed
+  many more windows, and one tt power run passed 25 CPU minutes.
+- **Base feed resistance of the carrier.** A 2 um rppd feed (about 400 ohm)
+  left Psat at slow_hot near 11.0 dBm; 1 um by 0.5 um (about 200 ohm) gave
+  0.7 dB more (power, slow_hot, scratch copies). The carrier base still moves
+  15 mV at Psat at slow_hot against the 5 mV aim.
+- **Auxiliary turn-on at slow_hot.** zcar_ratio stays above 0.8 at slow_hot
+  through four attempts, each a scratch power run at slow_hot: stiffer unit
+  feeds with the auxiliary input rematched to 30 pH (about 0.84 to 0.90);
+  auxiliary quiescent current raised 1.5, 2 and 2.7 times by a higher vbias
+  (0.84 to 0.82, and more back-off loss); offset_in moved to 45 degrees
+  (slightly better, within 0.01); auxiliary units of Nx = 2 (worse). The
+  stiff vbias of the new DAC gives 0.823 (power, slow_hot, this revision).
+
 Calibration chain
 -----------------
 
@@ -41,6 +73,21 @@ Calibration chain
 - **DAC Miller compensation.** 0.1 pF of Miller capacitance left 3 mV of
   settling error after 100 ns. Without it the loop settles fully and keeps at
   least 60 degrees of phase margin.
+- **DAC operating point with self-heating.** With the hand-drawn DAC on, every
+  .op of the whole IP falls back to gmin stepping after a NaN in the
+  temperature limiting of the small self-heated HBTs, and at code 24 at tt
+  the gmin stepping ran for more than 7 minutes without end; a DC sweep of
+  the codes hung the same way at slow_hot. The RF benches' trim search now
+  starts from a .nodeset of the DAC's loop (top, drive, base and tap near
+  one VBE apart, vbias near 0.73 V), with which that operating point takes
+  about 18 s; the DAC window bench reads the codes from a slow transient
+  stair instead of a DC sweep. The cause of the NaN was not found: with
+  self-heating off in every cell's HBT it is gone, with it off in any one
+  block it stays.
+- **Full-drive states of the S-parameter bench.** A twelve-step bisection of
+  the forcing source took twelve operating points a state, each with gmin
+  stepping. A secant on the logarithm of the core current reaches 2% of the
+  target in three to five.
 - **Logic output delay.** A 5 ps d_cosim output delay gave time reversal
   errors in the Icarus interface and voided the run. The delay is 300 ps,
   which stands for a flop's clock to output time.
