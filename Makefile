@@ -89,13 +89,14 @@ hold: all
 CROSSED_CORNERS ?= fast_hot_low slow_cold_high passive_slow_active_fast passive_fast_active_slow
 CROSSED_BENCHES ?= sparam dac_window midcode loops calibrate
 CROSSED_RECORD  := runs/corners.txt
+CROSSED_JOBS    ?= 8
 
 corners: all
 	@mkdir -p build/corners $(dir $(CROSSED_RECORD))
 	@commit=$$(git rev-parse --short HEAD); \
 	git diff --quiet HEAD -- benches rfmeas spice xschem signoff corners || commit="$$commit with local changes"; \
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo "$$bench $$corner"; done; done | \
-	  xargs -P 8 -n 2 sh -c 'signoff sim corners/crossed.toml $$0 --corner $$1 --samples 0 -j 1 \
+	  xargs -P $(CROSSED_JOBS) -n 2 sh -c 'signoff sim corners/crossed.toml $$0 --corner $$1 --samples 0 -j 1 \
 	    --out build/corners/$$0.$$1 > build/corners/$$0.$$1.log 2>&1; echo $$? > build/corners/$$0.$$1.rc'; \
 	{ echo "## crossed corners, finished $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  echo "commit: $$commit"; \
