@@ -47,7 +47,7 @@ xload_cmp cmp_n cmp vdd 0 sg13g2_inv_1
 
 .save v(xdut.vbias) v(xdut.sense) v(xdut.ref)
 
-.tran 1n 6900n 0 2n
+.tran 1n 6900n 0 5n
 
 .control
 run
