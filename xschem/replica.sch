@@ -61,12 +61,15 @@ N 140 160 140 300 {lab=gnd}
 T {12 units, copies of the auxiliary's
 unit: 12 of its 48, so I_r = I_AQ / 4,
 feed 5 um long as in the auxiliary} -180 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 230 0 0 {name=Rsense w=1u l=142u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 230 0 0 {name=Rsense w=4u l=14.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 500 230 0 0 {name=Rref w=1u l=149.1u model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 300 260 300 300 {lab=gnd}
 N 500 260 500 300 {lab=gnd}
-T {1 kohm to ground,
-nodes near 0.2 V} 320 210 0 0 0.2 0.2 {}
+T {1 kohm of rppd to ground, nodes near
+0.2 V; rppd (+170 ppm/K) against the rsil
+Rref (+3100 ppm/K) makes the target
+follow the stated law: x0.80 at -40 C,
+x1.28 at 125 C; 4 um wide for matching} 320 190 0 0 0.2 0.2 {}
 T {5% above Rsense, threshold
 half a step above target} 520 210 0 0 0.2 0.2 {}
 C {capa.sym} 960 250 0 0 {name=Cw_vbias value=20f m=1 lvs_ignore=open}
