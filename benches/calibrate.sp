@@ -19,6 +19,17 @@ Rrst rst_source rst_n 100
 Ven en_source 0 PWL(0 0 200n 0 201n {vdd_low})
 Ren en_source en 100
 
+* TARGET LAW
+* The replica's sense resistor is rppd and its reference rsil, so the
+* auxiliary's target current follows the ratio of the two kit types'
+* temperature coefficients (rsil 3100 ppm/K and 0.3 ppm/K2, rppd 170 ppm/K
+* and 0.4 ppm/K2): 0.8 mA at 27 C, 0.80 times that at -40 C and 1.28 times
+* at 125 C. The error is taken against this stated law, never against a
+* value fitted per corner. Blaw only computes the law for the bench and
+* touches no node of the IP.
+Blaw law 0 V = (1 + 3100e-6*(temper-27) + 0.3e-6*(temper-27)^2) / (1 + 170e-6*(temper-27) + 0.4e-6*(temper-27)^2)
+Rlaw law 0 1meg
+
 * REFERENCE CURRENT AND RF PORTS
 Iref iref 0 200u
 Vrf rf_source 0 0
@@ -39,7 +50,7 @@ xload2 code2_n code2 vdd 0 sg13g2_inv_1
 xload1 code1_n code1 vdd 0 sg13g2_inv_1
 xload0 code0_n code0 vdd 0 sg13g2_inv_1
 
-.save v(en) v(done) v(cal_err) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(law) v(en) v(done) v(cal_err) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xanalog.sense) v(xdut.xanalog.ref) v(xdut.xanalog.vbias) i(Vvcc) i(Vvdd)
 + i(l.xdut.xanalog.xdoherty.xle_aux.l1)
 
@@ -106,7 +117,9 @@ if t_cal_us > 0
   echo t_cal_us = $&t_cal_us
 end
 if aux_current > -1
-  let aux_iq_err_pct = 100 * (aux_current / (4 * 200u) - 1)
+  let aux_target_ma = 4 * 0.2 * v(law)[0]
+  echo aux_target_ma = $&aux_target_ma
+  let aux_iq_err_pct = 100 * (1e3 * aux_current / aux_target_ma - 1)
   echo aux_iq_err_pct = $&aux_iq_err_pct
 end
 if vcc_current < 0 and vdd_current < 0

@@ -20,6 +20,17 @@ Rcode1 code1_d 0 100
 Rcode0 code0_d 0 100
 Rcmp_clk cmp_clk_d 0 100
 
+* TARGET LAW
+* The replica's sense resistor is rppd and its reference rsil, so the
+* auxiliary's target current follows the ratio of the two kit types'
+* temperature coefficients (rsil 3100 ppm/K and 0.3 ppm/K2, rppd 170 ppm/K
+* and 0.4 ppm/K2): 0.8 mA at 27 C, 0.80 times that at -40 C and 1.28 times
+* at 125 C. The error is taken against this stated law, never against a
+* value fitted per corner. Blaw only computes the law for the bench and
+* touches no node of the IP.
+Blaw law 0 V = (1 + 3100e-6*(temper-27) + 0.3e-6*(temper-27)^2) / (1 + 170e-6*(temper-27) + 0.4e-6*(temper-27)^2)
+Rlaw law 0 1meg
+
 * REFERENCE CURRENT AND RF PORTS
 Iref iref 0 200u
 Vrf rf_source 0 0
@@ -31,7 +42,7 @@ xdut rf_in rf_outp rf_outn vcc vdd 0 iref en_d code5_d code4_d code3_d code2_d c
 + cmp_clk_d cmp molvane_analog
 xload_cmp cmp_n cmp vdd 0 sg13g2_inv_1
 
-.save v(xdut.vbias) v(xdut.sense) v(xdut.ref) i(l.xdut.xdoherty.xle_aux.l1)
+.save v(law) v(xdut.vbias) v(xdut.sense) v(xdut.ref) i(l.xdut.xdoherty.xle_aux.l1)
 
 .tran 0.5n 1.2u 0 10n
 
@@ -44,7 +55,9 @@ if time[length(time) - 1] < 1.19u
   quit 1
 end
 if aux_current > -1
-  let aux_iq_err_pct = 100 * (aux_current / (4 * 200u) - 1)
+  let aux_target_ma = 4 * 0.2 * v(law)[0]
+  echo aux_target_ma = $&aux_target_ma
+  let aux_iq_err_pct = 100 * (1e3 * aux_current / aux_target_ma - 1)
   echo aux_iq_err_pct = $&aux_iq_err_pct
 end
 .endc

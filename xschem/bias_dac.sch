@@ -253,15 +253,17 @@ N 2400 -670 2400 -850 {lab=vcc}
 N 2400 -640 2430 -640 {lab=gnd}
 C {lab_pin.sym} 2430 -640 0 1 {name=l57 sig_type=std_logic lab=gnd}
 N 2400 -610 2400 -540 {lab=vbias}
-C {sg13g2_pr/rppd.sym} 2500 -470 0 0 {name=Rload w=2u l=24.13u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 -470 0 0 {name=Rload w=2u l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2500 -540 2500 -500 {lab=vbias}
 N 2500 -440 2500 700 {lab=gnd}
 T {collector on vcc; inside the loop,
 its VBE step under load is divided
 by the loop gain, 18 to 25 dB} 2460 -700 0 0 0.2 0.2 {}
-T {3.2 kohm, about 200 uA standing at tt;
-2 um wide for the current; holds vbias
-at ground when the follower is off} 2540 -480 0 0 0.2 0.2 {}
+T {1.6 kohm, about 460 uA standing at tt,
+so the base current of full drive at
+slow_hot (about 0.2 mA) moves the
+follower's VBE by under a third of VT;
+holds vbias at ground when it is off} 2540 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3000 -740 0 0 {name=Rshut w=0.5u l=183.8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 N 3000 -850 3000 -770 {lab=vcc}
 N 3000 -710 3000 -600 {lab=shut}
