@@ -47,10 +47,18 @@ sim: all
 # Every configuration in signoff/ except the locked limits files it includes.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, since the two cores' runs use only a
+# few cores each; their reports follow in order once all have ended.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config > build/logs/signoff_$$name.log"; \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo; echo "== signoff run $$config"; cat build/logs/signoff_$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # LONG HOLD AT PSAT
