@@ -71,9 +71,9 @@ def stair_vectors(hierarchy):
 
 def deck(corner, hierarchy, cells):
     lines = [f"Molvane 79 GHz power stair at {corner.name}", f".include {corner.header}",
-             f".include {cells}", "", ".param hbt_selft=1"]
+             f".include {cells}", "", ".param hbt_selft=0"]
     lines += dut_lines(corner)
-    lines += ["", "* CODE INPUTS"] + trim.drive_lines() + trim.nodeset_lines()
+    lines += ["", "* CODE INPUTS"] + trim.drive_lines()
     lines += [
         "",
         "* GENERATOR AND LOAD",
@@ -101,9 +101,9 @@ def deck(corner, hierarchy, cells):
         "",
         ".control",
         "set num_threads=1",
+        ".endc",
+        ".end",
     ]
-    lines += trim.search_lines()
-    lines += [".endc", ".end"]
     return lines
 
 
@@ -175,24 +175,11 @@ class Step:
 
 
 # STAIR
-def quiescent_rise(ngspice, hierarchy, passes=4):
-    """Settle each junction's rise on operating points with self-heating off, from cold."""
-    rth = thermal_resistance([float(device.params.get("nx", 1)) for device in hierarchy.hbts])
-    rise = np.zeros(len(hierarchy.hbts))
-    for _ in range(passes):
-        ngspice.run(["op"])
-        power = ngspice.values([dissipation(device) for device in hierarchy.hbts])
-        rise = rth * np.array([power[dissipation(device)] for device in hierarchy.hbts])
-        set_rise(ngspice, hierarchy, rise)
-    ngspice.run(["op"])
+def quiescent_nets(ngspice, hierarchy):
+    """Bias nets at the present operating point, the reference for their drift under drive."""
     nets = [hierarchy.vbias] + hierarchy.cascode_bases + hierarchy.carrier_bases
     found = ngspice.values([voltage(net) for net in nets])
-    return rise, {net: found[voltage(net)] for net in nets}
-
-
-def set_rise(ngspice, hierarchy, rise):
-    ngspice.run([f"alter @q.{device.path}.qnpn13g2[dtemp] = {value:.6g}"
-                 for device, value in zip(hierarchy.hbts, rise)])
+    return {net: found[voltage(net)] for net in nets}
 
 
 def run_stair(ngspice, corner, hierarchy, rise, quiescent):
@@ -230,7 +217,7 @@ def run_stair(ngspice, corner, hierarchy, rise, quiescent):
 
         stop, moved = heat_stop, []
         for count in range(1, MOST_WINDOWS + 1):
-            set_rise(ngspice, hierarchy, rise)
+            trim.set_rise(ngspice, hierarchy, rise)
             first = last
             last = ngspice.stop(stop + window_length)
             names = ngspice.write_window(plot, vectors, first - 4, last - 1, raw)
@@ -286,9 +273,11 @@ def main():
 
     ngspice = Ngspice(path, corner.folder / "power.ngspice.log")
     try:
-        code = printed(ngspice.run(), "trim_code")
-        ngspice.run(["alterparam hbt_selft=0", "reset"])
-        rise, quiescent = quiescent_rise(ngspice, hierarchy)
+        ngspice.run()
+        trim.settle_rise(ngspice, hierarchy)
+        code = trim.search(ngspice, corner.vdd)
+        rise = trim.settle_rise(ngspice, hierarchy, passes=2)
+        quiescent = quiescent_nets(ngspice, hierarchy)
         steps = run_stair(ngspice, corner, hierarchy, rise, quiescent)
         stair_cpu = ngspice.cpu_seconds()
 

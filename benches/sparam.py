@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim
 from rfmeas import gain_db, lowest_mu, mixed_mode, mu, read_plot, s_matrix
-from rfmeas.bench import Corner, Hierarchy, Ngspice, SimulationError, deck_head, dut_lines, printed, report
+from rfmeas.bench import (ROOT, Corner, Hierarchy, Ngspice, SimulationError, dut_lines, printed, report,
+                          selft_lines)
 
 F0 = 79e9
 SWEEP = "sp lin 319 1g 160g"            # 0.5 GHz steps, 79 GHz on the grid
@@ -17,10 +18,20 @@ CARRIER_FULL_AMPS = 40e-3               # carrier average current at Psat, both 
 S_VECTORS = " ".join(f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
 
 
-def deck(corner, hierarchy):
-    lines = deck_head(f"Molvane S-parameters at {corner.name}", corner)
+def netlist(corner, path):
+    """The cells and the hand-written levels with each npn13G2's self-heating under one parameter."""
+    lines = selft_lines([corner.netlist, ROOT / "spice" / "molvane.sp"], "hbt_selft")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def deck(corner, hierarchy, cells):
+    # Self-heating is off and each junction's rise is set from its own
+    # dissipation (trim.settle_rise): at 1 to 160 GHz the junction temperature
+    # does not follow the signal, so only the settled rise matters.
+    lines = [f"Molvane S-parameters at {corner.name}", f".include {corner.header}",
+             f".include {cells}", "", ".param hbt_selft=0"]
     lines += dut_lines(corner)
-    lines += ["", "* CODE INPUTS"] + trim.drive_lines() + trim.nodeset_lines()
+    lines += ["", "* CODE INPUTS"] + trim.drive_lines()
     lines += [
         "",
         "* PORTS",
@@ -39,18 +50,9 @@ def deck(corner, hierarchy):
         "",
         ".control",
         "set num_threads=1",
+        ".endc",
+        ".end",
     ]
-    lines += trim.search_lines()
-    lines += [f"let aux_amps = {probe_sum(hierarchy.aux_emitter)}",
-              f"let carrier_amps = {probe_sum(hierarchy.carrier_emitter)}",
-              "print aux_amps",
-              "print carrier_amps",
-              f"print v({hierarchy.vbias})",
-              f"print v({hierarchy.carrier_bias})",
-              SWEEP,
-              f"write sparam_cal.raw {S_VECTORS}",
-              ".endc",
-              ".end"]
     return lines
 
 
@@ -91,6 +93,17 @@ def force_current(ngspice, source, resistor, probes, target, start):
                           "in eight operating points")
 
 
+def current(ngspice, probes):
+    lines = ngspice.run([f"let amps = {probe_sum(probes)}", "print amps"])
+    return printed(lines, "amps")
+
+
+def heated(ngspice, hierarchy, probes):
+    """One update of every junction's rise at a forced state; the core current after it."""
+    trim.settle_rise(ngspice, hierarchy, passes=1)
+    return current(ngspice, probes)
+
+
 def figures_of(raw):
     frequency, s3 = s_matrix(read_plot(raw), 3)
     differential, common = mixed_mode(s3)
@@ -102,23 +115,35 @@ def figures_of(raw):
 
 def main():
     corner = Corner()
-    hierarchy = Hierarchy()
+    hierarchy = Hierarchy(cells=[corner.netlist])
+    cells = corner.folder / "sparam_cells.spice"
+    netlist(corner, cells)
     path = corner.folder / "sparam.sp"
-    path.write_text("\n".join(deck(corner, hierarchy)) + "\n")
+    path.write_text("\n".join(deck(corner, hierarchy, cells)) + "\n")
 
     ngspice = Ngspice(path, corner.folder / "sparam.ngspice.log")
     try:
-        lines = ngspice.run()
-        code = printed(lines, "trim_code")
+        ngspice.run()
+        trim.settle_rise(ngspice, hierarchy)
+        code = trim.search(ngspice, corner.vdd)
+        trim.settle_rise(ngspice, hierarchy, passes=2)
+        lines = ngspice.run([f"let aux_amps = {probe_sum(hierarchy.aux_emitter)}",
+                             f"let carrier_amps = {probe_sum(hierarchy.carrier_emitter)}",
+                             "print aux_amps", "print carrier_amps",
+                             f"print v({hierarchy.vbias})", f"print v({hierarchy.carrier_bias})",
+                             SWEEP, f"write sparam_cal.raw {S_VECTORS}"])
         aux_cal = printed(lines, "aux_amps")
         vbias_cal = printed(lines, f"v({hierarchy.vbias})")
         carrier_cal = printed(lines, "carrier_amps")
         carrier_bias = printed(lines, f"v({hierarchy.carrier_bias})")
         aux_full, vforce = force_current(ngspice, "vforce", "rforce", hierarchy.aux_emitter,
                                          AUX_FULL_AMPS, vbias_cal)
+        aux_full = heated(ngspice, hierarchy, hierarchy.aux_emitter)
         ngspice.run([SWEEP, f"write sparam_full.raw {S_VECTORS}"])
         carrier_full, _ = force_current(ngspice, "vforce_car", "rforce_car", hierarchy.carrier_emitter,
                                         CARRIER_FULL_AMPS, carrier_bias)
+        carrier_full = heated(ngspice, hierarchy, hierarchy.carrier_emitter)
+        aux_full = current(ngspice, hierarchy.aux_emitter)
         ngspice.run([SWEEP, f"write sparam_both.raw {S_VECTORS}"])
     finally:
         ngspice.close()

@@ -1,25 +1,37 @@
-"""Trim search for the RF command benches.
+"""Operating point and trim search for the RF command benches.
 
 The RF benches do not run the calibration logic. They drive the code inputs
-of ``molvane_analog`` from six deck parameters and find the code with a
-six-step binary search of operating points, which clears a bit whenever
-v(sense) is above v(ref), as the comparator and ``cal_search`` do.
+of ``molvane_analog`` from six DC sources and find the code with a six-step
+binary search of operating points, which clears a bit whenever v(sense) is
+above v(ref), as the comparator and ``cal_search`` do.
 
-Typical use inside a deck written by a command bench::
+The operating points run with self-heating off and each npn13G2's dtemp set
+from its own dissipation, which is the state that self-heating settles to.
+With self-heating on, a cold-started .op of the whole IP with the DAC on met
+a NaN in the temperature limiting of the small HBTs, fell back to gmin
+stepping, and at some codes ran for many minutes without end.
 
-    import trim
+Typical use in a command bench whose cells take selft={hbt_selft}::
 
     deck += trim.drive_lines()          # .param b5..b0 and the code sources
-    deck.append("xdut ... code5_d code4_d code3_d code2_d code1_d code0_d ... molvane_analog")
-    deck.append(".control")
-    deck += trim.search_lines()         # leaves the found code applied
-    deck += ["tran ...", ...]           # the bench's own analysis
-    deck.append(".endc")
+    ...                                 # .param hbt_selft=0 and the instance
+    rise = trim.settle_rise(ngspice, hierarchy)
+    code = trim.search(ngspice, corner.vdd)
+    rise = trim.settle_rise(ngspice, hierarchy, passes=2)
 
-The run prints one line ``trim_code = N`` (N from 0 to 63). The bench must
-hold en_d high, sink the reference current at iref and have both supplies
-up, or the search ends at code 63.
+The bench must hold en_d high, sink the reference current at iref and have
+both supplies up, or the search ends at code 63.
 """
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from rfmeas.bench import printed
+from rfmeas.thermal import thermal_resistance
 
 BITS = 6
 PARAMS = [f"b{bit}" for bit in reversed(range(BITS))]    # b5 first
@@ -45,54 +57,55 @@ def drive_lines(code=32, node="code{bit}_d", supply="vdd_low",
     return lines
 
 
-# A starting point for the bias DAC's loop at a typical code: the multiplier's
-# base and tap near one VBE, its string top and the follower's base one VBE
-# above vbias. Without it, a cold start of .op with self-heating on falls back
-# to gmin stepping, which at some codes (24 at tt) ran for minutes without end.
-DAC_NODESET = {"xdac.top": 1.58, "xdac.drive": 1.58, "xdac.base": 0.85,
-               "xdac.tap": 0.85, "vbias": 0.73}
-
-
-def nodeset_lines(instance="xdut"):
-    """One .nodeset line for the bias DAC's loop inside INSTANCE."""
-    return [".nodeset " + " ".join(
-        f"v({instance}.{node})={volts}" for node, volts in DAC_NODESET.items())]
-
-
-def search_lines(instance="xdut", sense="sense", ref="ref", name="trim_code"):
-    """ngspice .control lines of the six-step search.
-
-    Each step sets its bit, resets the circuit and runs .op, then clears the
-    bit if v(INSTANCE.SENSE) is above v(INSTANCE.REF). The lower bits are 0
-    while a bit is tried. After the last step the found code stays applied
-    (alterparam and reset), and ``name = N`` is printed. The vectors
-    trim_sense and trim_ref keep the last trial for the bench's own checks.
-    """
-    sense_node = f"v({instance}.{sense})"
-    ref_node = f"v({instance}.{ref})"
-    lines = ["let trim_found = 0"]
-    for param in PARAMS:
-        lines.append(f"alterparam {param}=0")
+def apply(ngspice, code, supply):
+    """Set the code sources now (alter) and for any later reset (alterparam)."""
+    commands = []
     for bit in reversed(range(BITS)):
-        weight = 2 ** bit
-        lines += [
-            f"alterparam b{bit}=1",
-            "reset",
-            "op",
-            f"let trim_sense = {sense_node}",
-            f"let trim_ref = {ref_node}",
-            "if trim_sense > trim_ref",
-            f"  alterparam b{bit}=0",
-            "else",
-            f"  let trim_found = trim_found + {weight}",
-            "end",
-        ]
-    lines += [
-        "reset",
-        "op",
-        f"echo {name} = $&trim_found",
-    ]
-    return lines
+        level = (code >> bit) & 1
+        commands += [f"alter vtrim{bit} dc = {level * supply:.6g}", f"alterparam b{bit}={level}"]
+    ngspice.run(commands)
+
+
+def search(ngspice, supply, instance="xdut", sense="sense", ref="ref"):
+    """The six-step search, b5 first; the found code stays applied and is returned."""
+    sense_node, ref_node = f"v({instance}.{sense})", f"v({instance}.{ref})"
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        apply(ngspice, trial, supply)
+        lines = ngspice.run(["op", f"print {sense_node} {ref_node}"])
+        if printed(lines, sense_node) <= printed(lines, ref_node):
+            code = trial
+    apply(ngspice, code, supply)
+    return code
+
+
+def dissipation(device):
+    return f"@q.{device.path}.qnpn13g2[p]"
+
+
+def set_rise(ngspice, hierarchy, rise):
+    """Each npn13G2's dtemp, in the order of hierarchy.hbts."""
+    ngspice.run([f"alter @q.{device.path}.qnpn13g2[dtemp] = {value:.6g}"
+                 for device, value in zip(hierarchy.hbts, rise)])
+
+
+def settle_rise(ngspice, hierarchy, passes=4):
+    """Operating points with each junction's rise set from its own dissipation.
+
+    Starts from the rises already set (none at first); each pass runs .op,
+    takes every HBT's dissipation and sets its dtemp to that times its
+    thermal resistance. A last .op leaves the circuit at the final rises.
+    """
+    rth = thermal_resistance([float(device.params.get("nx", 1)) for device in hierarchy.hbts])
+    rise = np.zeros(len(hierarchy.hbts))
+    for _ in range(passes):
+        ngspice.run(["op"])
+        power = ngspice.values([dissipation(device) for device in hierarchy.hbts])
+        rise = rth * np.array([power[dissipation(device)] for device in hierarchy.hbts])
+        set_rise(ngspice, hierarchy, rise)
+    ngspice.run(["op"])
+    return rise
 
 
 def code_bits(code):

@@ -164,21 +164,26 @@ README and in signoff/pending.
      - vbias sagged 43 to 58 mV under drive and collapsed above 110 uA; the
        carrier base sagged 68 mV through its feed.
      - blocks function at slow_hot; costs Psat and PAE
-     - The DAC's follower has its collector on vcc and sits inside the VBE
-       multiplier's loop; the carrier's base feed is a base loop with a
-       dominant pole at its reference.
-     - dac_step (vbias_step120_mv), power (vbias_drift_mv,
-       carrier_base_drift_mv) at every corner
+     - The DAC's follower has its collector on vcc, sits inside the VBE
+       multiplier's loop and stands at about 460 uA. The carrier's base is
+       held by a loop: a reference device senses the mean of both bases
+       through rppd, with a dominant pole at its collector, and a follower
+       at about 0.5 mA drives both bases through 200 ohm feeds.
+     - dac_step (vbias_step120_mv) at every corner; power
+       (vbias_drift_mv, carrier_base_drift_mv) at every corner; the hold
+       record for the settled carrier base
    * - R3
      - With a fixed target the auxiliary's turn-on drive scales with VT, so
        zcar_ratio was 0.833 at slow_hot.
      - blocks function at slow_hot
-     - Stiff vbias first (R2). zcar_ratio was run again at every corner; the
-       remaining miss at slow_hot and the attempts against it are in
-       Design failures (RF path) and on the
-       pending list. No temperature law for the
-       target is in this revision.
-     - power at every corner (zcar_ratio, rcar_low_ohm)
+     - Stiff vbias first (R2), then a stated temperature law for the target:
+       the replica's sense resistor is rppd and the comparator's reference
+       resistor rsil, so the target follows the ratio of their kit
+       temperature coefficients, 0.8 mA at 27 C, 0.80 times that at -40 C
+       and 1.28 times at 125 C. calibrate and midcode print the law's target
+       and judge the error against it.
+     - power at every corner (zcar_ratio, rcar_low_ohm); calibrate
+       (aux_target_ma) at every corner
    * - R4
      - Both sides' emitters joined at one pin, so the differential signal saw
        no emitter wiring.

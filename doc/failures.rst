@@ -55,13 +55,22 @@ RF path
   left Psat at slow_hot near 11.0 dBm; 1 um by 0.5 um (about 200 ohm) gave
   0.7 dB more (power, slow_hot, scratch copies). The carrier base still moves
   15 mV at Psat at slow_hot against the 5 mV aim.
-- **Auxiliary turn-on at slow_hot.** zcar_ratio stays above 0.8 at slow_hot
+- **Auxiliary turn-on at slow_hot.** zcar_ratio stayed above 0.8 at slow_hot
   through four attempts, each a scratch power run at slow_hot: stiffer unit
   feeds with the auxiliary input rematched to 30 pH (about 0.84 to 0.90);
   auxiliary quiescent current raised 1.5, 2 and 2.7 times by a higher vbias
   (0.84 to 0.82, and more back-off loss); offset_in moved to 45 degrees
-  (slightly better, within 0.01); auxiliary units of Nx = 2 (worse). The
-  stiff vbias of the new DAC gives 0.823 (power, slow_hot, this revision).
+  (slightly better, within 0.01); auxiliary units of Nx = 2 (worse). With the
+  stiff vbias of the new DAC it read 0.823. The stated temperature law of the
+  target (rppd sense against rsil reference) then gave 0.797, and with the
+  stiffer DAC follower and carrier base follower 0.767 (power at slow_hot,
+  scratch copies of this revision).
+- **Carrier base follower current.** With about 0.1 mA standing in the carrier's
+  base follower, the carrier base read 15 mV low at Psat at slow_hot; 0.5 mA
+  gave 14 mV, so the follower is not the main cause. The stair's levels
+  last about 0.5 ns, shorter than the base loop's settling behind its
+  dominant pole; the 30 ns hold gives the settled figure (see the hold
+  record).
 
 Calibration chain
 -----------------

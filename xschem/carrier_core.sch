@@ -247,12 +247,12 @@ T {loop-gain probe,
 ignored by LVS} 3140 -90 0 0 0.2 0.2 {}
 N 3120 -200 3300 -200 {lab=bias}
 N 3300 -200 3300 -180 {lab=bias}
-C {sg13g2_pr/rppd.sym} 3300 -150 0 0 {name=Rbuffer_pull w=2u l=13u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3300 -150 0 0 {name=Rbuffer_pull w=1u l=28u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 3300 -120 3300 260 {lab=gnd}
-T {about 0.5 mA standing, so the
-follower's VBE moves about 13 mV
-open loop as the carrier's base
-current rises 0.3 mA at full drive} 3410 -170 0 0 0.2 0.2 {}
+T {keeps the follower on, about
+0.1 mA; 0.5 mA loaded the bases
+at 79 GHz (0.24 dB at slow_hot) and
+moved the base drift by 1 mV} 3410 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3700 -440 0 0 {name=Rcasc_top w=2u l=1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 3700 -600 3700 -470 {lab=vcc}
 N 3700 -410 3700 -340 {lab=casc_ref}

@@ -23,7 +23,7 @@ reference current come from the system.
  [carrier_in_match]         [offset_in], then [aux_in_match]
    |                          |
  [carrier_core] class AB    [aux_core] class C <---- vbias ---- [bias_dac] <-- code[5:0]
-   |                          |                      |                ^
+   | ve_p ve_n cb vcasc       | ve_p ve_n cb vcasc   |                ^
    |                        [aux_offset]             +--> [replica]   |
    |                          |                           | sense,ref |
  [inverter] carrier Cout absorbed                         v           |
@@ -33,6 +33,27 @@ reference current come from the system.
    |
  rf_outp, rf_outn: 100 ohm differential load
 ```
+
+The leaf cells are xschem schematics drawn by hand; the passives and the
+wiring between the cells are hand-written SPICE in spice/. The two cores bring
+out these ports, so that every wiring inductance between them and the ground
+or bias stays a stated estimate in spice/doherty.sp beside the element:
+
+| core | ports |
+|---|---|
+| carrier_core | inp inn outp outn vcc ve_p ve_n gnd en cb vcasc |
+| aux_core | inp inn outp outn vbias vcc ve_p ve_n gnd cb vcasc |
+| bias_dac | code5 code4 code3 code2 code1 code0 en vbias vcc vdd gnd |
+| replica | vbias sense ref iref vdd gnd |
+| comparator | inp inn clk out vdd gnd |
+
+- ve_p, ve_n: each side's CE emitters, with 1 pH of per-side wiring and an
+  8 pH shared return (the p and n groups face each other across one emitter
+  bar).
+- cb: the CB bases of both sides, reached inside the core through one common
+  rppd stopper that damps the common mode only; vcasc: the cascode-base
+  follower and its bypass; 10 pH of wiring between them.
+- en (carrier): the carrier's base loop is off while en is low.
 
 ## Results
 
@@ -154,13 +175,15 @@ Two commands do all the set-up and work:
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: carrier_core, aux_core, bias_dac, replica, comparator (the two cores are drawn by xschem/draw_cores.py) |
+| xschem/ | leaf cells drawn by hand: carrier_core, aux_core (unit aux_unit), bias_dac (units dac_switch_p and dac_switch_n), replica (unit replica_unit), comparator |
 | spice/ | hand-written levels: passives.sp, doherty.sp, molvane.sp |
 | rtl/ | cal_search.sv, the binary search |
-| benches/ | calibrate, midcode and loops decks; sparam and power command benches; trim.py |
+| benches/ | calibrate, midcode, loops, dac_window and dac_step decks; sparam and power command benches; trim.py |
 | rfmeas/ | measurement code: raw files, tones, power stair, S-parameters |
 | tests/ | pytest cases, sequence runs, planted faults |
-| signoff/ | sign-off configuration, locked limits copy, pending list |
+| signoff/ | sign-off configurations (molvane, carrier_core, aux_core), locked limits copies, pending list |
+| corners/ | the crossed-corner configuration that `make corners` runs |
+| runs/ | committed records of the long runs: `make hold` and `make corners` |
 | doc/ | design review and failure notes |
 
 ## Open items
