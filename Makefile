@@ -37,7 +37,10 @@ test:
 sequences: all
 	$(PYTHON) tests/sequence/run.py
 
-check: test sequences signoff
+# The sequence runs take four cores for a few minutes, so they run beside
+# the sign-off runs rather than before them.
+check: all test
+	$(MAKE) -j 2 sequences signoff
 
 # MAIN JOB AT TYPICAL
 sim: all

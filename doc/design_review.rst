@@ -168,7 +168,7 @@ README and in signoff/pending.
        multiplier's loop and stands at about 460 uA. The carrier's base is
        held by a loop: a reference device senses the mean of both bases
        through rppd, with a dominant pole at its collector, and a follower
-       at about 0.5 mA drives both bases through 200 ohm feeds.
+       drives both bases through 200 ohm feeds.
      - dac_step (vbias_step120_mv) at every corner; power
        (vbias_drift_mv, carrier_base_drift_mv) at every corner; the hold
        record for the settled carrier base

@@ -67,7 +67,15 @@ RF path
   scratch copies of this revision).
 - **Carrier base follower current.** With about 0.1 mA standing in the carrier's
   base follower, the carrier base read 15 mV low at Psat at slow_hot; 0.5 mA
-  gave 14 mV, so the follower is not the main cause. The stair's levels
+  gave 14 mV, so the follower is not the main cause, and its lower output
+  impedance loaded the bases at 79 GHz: S21 fell from 4.38 to 4.14 dB at
+  slow_hot. It is back at 0.1 mA.
+- **Carrier base feed against gain at slow_hot.** S21 at slow_hot is 4.38 dB
+  against the 4.5 dB design aim. Feeds of 1 um by 1 um rppd (about 400 ohm)
+  in place of 0.5 um long gave 4.50 dB, but Psat fell from 13.14 to
+  12.67 dBm, zcar_ratio rose from 0.790 to 0.812 and the base read 25 mV low
+  at Psat (sparam and power at slow_hot, scratch copy). The 200 ohm feeds
+  stay. The stair's levels
   last about 0.5 ns, shorter than the base loop's settling behind its
   dominant pole; the 30 ns hold gives the settled figure (see the hold
   record).
@@ -82,17 +90,18 @@ Calibration chain
 - **DAC Miller compensation.** 0.1 pF of Miller capacitance left 3 mV of
   settling error after 100 ns. Without it the loop settles fully and keeps at
   least 60 degrees of phase margin.
-- **DAC operating point with self-heating.** With the hand-drawn DAC on, every
-  .op of the whole IP falls back to gmin stepping after a NaN in the
-  temperature limiting of the small self-heated HBTs, and at code 24 at tt
-  the gmin stepping ran for more than 7 minutes without end; a DC sweep of
-  the codes hung the same way at slow_hot. The RF benches' trim search now
-  starts from a .nodeset of the DAC's loop (top, drive, base and tap near
-  one VBE apart, vbias near 0.73 V), with which that operating point takes
-  about 18 s; the DAC window bench reads the codes from a slow transient
-  stair instead of a DC sweep. The cause of the NaN was not found: with
-  self-heating off in every cell's HBT it is gone, with it off in any one
-  block it stays.
+- **Operating points with self-heating on.** With the hand-drawn DAC on, every
+  .op of the whole IP fell back to gmin stepping after a NaN in the
+  temperature limiting of the self-heated HBTs, and at code 24 at tt the gmin
+  stepping ran for more than 7 minutes without end; a DC sweep of the codes
+  hung the same way at slow_hot. A .nodeset of the DAC's loop carried that
+  code but not the next revision of the DAC. The cause of the NaN was not
+  found: with self-heating off in every cell's HBT it is gone, with it off in
+  any one block it stays. The RF benches now take every operating point
+  with self-heating off and each HBT's dtemp set from its own dissipation,
+  four passes from cold, then the trim search, then two more passes; an
+  operating point then takes a few seconds. The DAC window bench reads the
+  codes from a slow transient stair instead of a DC sweep.
 - **Full-drive states of the S-parameter bench.** A twelve-step bisection of
   the forcing source took twelve operating points a state, each with gmin
   stepping. A secant on the logarithm of the core current reaches 2% of the

@@ -50,10 +50,12 @@ N 700 -160 700 -100 {lab=iref}
 N 700 -100 820 -100 {lab=iref}
 N 300 -190 300 100 {lab=sense}
 N 300 100 300 200 {lab=sense}
-N 300 100 820 100 {lab=sense}
+N 300 100 680 100 {lab=sense}
+N 680 100 820 100 {lab=sense}
 N 500 -190 500 140 {lab=ref}
 N 500 140 500 200 {lab=ref}
-N 500 140 820 140 {lab=ref}
+N 500 140 740 140 {lab=ref}
+N 740 140 820 140 {lab=ref}
 C {replica_unit.sym} 100 100 0 0 {name=xunit[11:0] lfeed=5u}
 N -200 100 40 100 {lab=vbias}
 N 100 160 100 300 {lab=gnd}
@@ -70,6 +72,18 @@ T {1 kohm of rppd to ground, nodes near
 Rref (+3100 ppm/K) makes the target
 follow the stated law: x0.80 at -40 C,
 x1.28 at 125 C; 4 um wide for matching} 320 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 50 0 0 {name=Csense model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+N 680 80 680 100 {lab=sense}
+N 680 20 680 0 {lab=gnd}
+C {lab_pin.sym} 680 0 0 0 {name=l40 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 740 190 0 0 {name=Cref model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+N 740 160 740 140 {lab=ref}
+N 740 220 740 240 {lab=gnd}
+C {lab_pin.sym} 740 240 0 0 {name=l41 sig_type=std_logic lab=gnd}
+T {0.5 pF each, matched: hold sense and
+ref against the comparator's kickback,
+which read as -45 mV of offset at
+fast_cold with 10 fF of wiring} 860 -60 0 0 0.2 0.2 {}
 T {5% above Rsense, threshold
 half a step above target} 520 210 0 0 0.2 0.2 {}
 C {capa.sym} 960 250 0 0 {name=Cw_vbias value=20f m=1 lvs_ignore=open}
