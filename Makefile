@@ -74,7 +74,7 @@ HOLD_CONFIG  := build/hold/molvane_hold.toml
 
 hold: all
 	@mkdir -p build/hold $(dir $(HOLD_RECORD))
-	@printf 'include = "signoff/molvane.toml"\npatience = 4\n' > $(HOLD_CONFIG)
+	@printf 'include = "signoff/molvane.toml"\npatience = 8\n' > $(HOLD_CONFIG)
 	@for corner in $(HOLD_CORNERS); do \
 	  command="POWER_HOLD=1 signoff sim $(HOLD_CONFIG) power --corner $$corner --samples 0"; \
 	  log=build/hold/$$corner.log; \

@@ -1,7 +1,5 @@
 * Molvane bias DAC window, steps and supply shift from a slow code stair
 
-.include $ROOT/spice/molvane.sp
-
 * SUPPLIES
 * vcc sits at 2.3 V from the start, steps to 2.7 V at 200 ns for the supply
 * shift at code 32, and returns to the corner's vcc at 400 ns.
@@ -34,18 +32,37 @@ Rcode1 code1_source code1_d 100
 Rcode0 code0_source code0_d 100
 Rcmp_clk cmp_clk_d 0 100
 
-* REFERENCE CURRENT AND RF PORTS
-Iref iref 0 200u
-Vrf rf_source 0 0
-Rrf rf_source rf_in 50
-Rload_p rf_outp 0 50
-Rload_n rf_outn 0 50
+* LOGIC BOUNDARY BUFFERS, AS IN THE WHOLE IP
+xbuf_en_dac en_dac en_d vdd 0 sg13g2_buf_2
+xbuf_code5 code5 code5_d vdd 0 sg13g2_buf_2
+xbuf_code4 code4 code4_d vdd 0 sg13g2_buf_2
+xbuf_code3 code3 code3_d vdd 0 sg13g2_buf_2
+xbuf_code2 code2 code2_d vdd 0 sg13g2_buf_2
+xbuf_code1 code1 code1_d vdd 0 sg13g2_buf_2
+xbuf_code0 code0 code0_d vdd 0 sg13g2_buf_2
+xbuf_cmp_clk cmp_clk cmp_clk_d vdd 0 sg13g2_buf_2
 
-xdut rf_in rf_outp rf_outn vcc vdd 0 iref en_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ cmp_clk_d cmp molvane_analog
+* DAC AND WHAT VBIAS FEEDS
+* vbias feeds the auxiliary core's 48 unit feeds and bases and the replica,
+* so both are here, with the comparator on sense and ref. The carrier and the
+* 79 GHz passives carry no load on vbias and are left out: in the whole IP
+* their ringing after each code edge took most of the run's time. The
+* auxiliary's inputs see 50 ohm, its outputs reach vcc through 10 ohm (the
+* DC path of its output feeds), its emitters are grounded and its cascode
+* base is tied to its follower through 1 ohm.
+xdac code5 code4 code3 code2 code1 code0 en_dac vbias vcc vdd 0 bias_dac
+xaux aux_inp aux_inn aux_outp aux_outn vbias vcc 0 0 0 aux_cb aux_vcasc aux_core
+Rin_p aux_inp 0 50
+Rin_n aux_inn 0 50
+Rout_p vcc aux_outp 10
+Rout_n vcc aux_outn 10
+Rcasc aux_vcasc aux_cb 1
+xreplica vbias sense ref iref vdd 0 replica
+xcomparator sense ref cmp_clk cmp vdd 0 comparator
 xload_cmp cmp_n cmp vdd 0 sg13g2_inv_1
+Iref iref 0 200u
 
-.save v(xdut.vbias) v(xdut.sense) v(xdut.ref)
+.save v(vbias) v(sense) v(ref)
 
 .tran 1n 6900n 0 5n
 
@@ -55,17 +72,17 @@ if time[length(time) - 1] < 6899n
   echo the transient stopped before 6.9 us and no figure is printed
   quit 1
 end
-linearize v(xdut.vbias) v(xdut.sense) v(xdut.ref)
+linearize v(vbias) v(sense) v(ref)
 let read_vbias = vector(64)
 let read_excess = vector(64)
 let point = 0
 while point < 64
-  let read_vbias[point] = v(xdut.vbias)[599 + 100 * point]
-  let read_excess[point] = v(xdut.sense)[599 + 100 * point] - v(xdut.ref)[599 + 100 * point]
+  let read_vbias[point] = v(vbias)[599 + 100 * point]
+  let read_excess[point] = v(sense)[599 + 100 * point] - v(ref)[599 + 100 * point]
   let point = point + 1
 end
-let supply_low = v(xdut.vbias)[199]
-let supply_high = v(xdut.vbias)[399]
+let supply_low = v(vbias)[199]
+let supply_high = v(vbias)[399]
 
 * BACK TO CODE ORDER
 let gray_vbias = read_vbias

@@ -121,9 +121,18 @@ least 1 ns long at the pin (the kit flip-flop needs 0.17 ns of reset pulse at
 the slow corner).
 
 The sense is referred to ground. The replica's current and the reference
-current are each mirrored 1:1 by matched lv PMOS into rsil to ground (1 kohm
-for the replica, 5% more for the reference), so both nodes sit 0.14 to 0.31 V
-above ground and the comparator threshold is half a DAC step above target.
+current are each mirrored 1:1 by matched lv PMOS into 1 kohm to ground, rppd
+for the replica and rsil 5% larger for the reference, so both nodes sit about
+0.1 to 0.33 V above ground and the comparator threshold is half a DAC step
+above target. Each node carries 0.5 pF of cap_cmim against the comparator's
+kickback.
+
+The auxiliary's target current follows a stated temperature law, set by the
+two resistor types of the sense pair (rsil 3100 ppm/K against rppd
+170 ppm/K in the kit): 0.8 mA at 27 C, 0.64 mA at -40 C and 1.02 mA at
+125 C, so that the auxiliary turns on at the same drive across temperature.
+The calibrate and midcode benches print this target (aux_target_ma) and take
+the error against it.
 
 ## Design notes
 
@@ -143,7 +152,18 @@ above ground and the comparator threshold is half a DAC step above target.
   emitter impedance.
 - The RF benches take the calibrated code from a six-step .op search on the
   transistor DAC and replica inside the same ngspice run, so a mismatch
-  sample keeps its draw.
+  sample keeps its draw. Their operating points run with self-heating off
+  and each HBT's dtemp set from its own dissipation; with self-heating on,
+  .op of the whole IP could run for many minutes in gmin stepping.
+- The power stair runs with self-heating off and each HBT's dtemp set from
+  its own mean dissipation, updated window by window until Pout moves by
+  less than 0.05 dB, so psat_dbm and pae_backoff_pct are thermally settled
+  figures. `make hold` runs a 30 ns hold with self-heating on at tt and
+  slow_hot and records how far it lies from the stair.
+- The bias DAC is a VBE multiplier whose tap moves along an rppd string of
+  a coarse and a fine part, each with a three-level tree of pass switches
+  (28 MOS and 6 inverters), with the emitter follower inside the
+  multiplier's loop and its collector on vcc.
 - Every run uses a charge tolerance of 1e-15, without which the carrier's
   turn-on at en stops the transient at slow_hot and fast_cold.
 
