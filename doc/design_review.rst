@@ -204,8 +204,10 @@ README and in signoff/pending.
      - One power run took 38 to 45 CPU minutes, and CI 71 minutes; 72% of
        each RF step went into the 252 tap-tree MOS of the DAC.
      - blocks every later part
-     - The DAC decodes with 28 pass MOS and 6 inverters, by design. The hold
-       left CI. Each bench run takes at most 10 CPU minutes.
+     - The DAC decodes with 28 pass MOS and 6 inverters (41 MOS with its
+       enable switch), by design. The hold left CI. The RF benches take their
+       operating points with self-heating off and dtemp set from each
+       device's dissipation. Each bench run takes at most 10 CPU minutes.
      - CPU time of each bench at tt and CI wall time, in the revision's
        closing record
    * - R7

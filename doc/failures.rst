@@ -102,6 +102,21 @@ Calibration chain
   four passes from cold, then the trim search, then two more passes; an
   operating point then takes a few seconds. The DAC window bench reads the
   codes from a slow transient stair instead of a DC sweep.
+- **Comparator kickback on the sense pair.** With the sense resistor in rppd
+  (4 um by 14.9 um) against the rsil reference (1 um by 149 um), the two nodes
+  no longer carried equal parasitic capacitance, and the comparator's
+  kickback read as about -45 mV of offset at fast_cold: the search cleared
+  bits with sense 17 to 53 mV below ref and ended 37% low, 7 of 32 mismatch
+  samples outside the limit (sign-off run of this revision before the fix).
+  150 fF on each node left about -6 mV (-12.6%, scratch run at fast_cold);
+  0.5 pF of cap_cmim on each gives -18.9 to -2.3% over the eight fast_cold
+  samples (calibrate at fast_cold, this revision).
+- **DAC window bench on the whole IP.** Reading the 64 codes from a slow
+  stair of the whole IP took over 11 CPU minutes at slow_hot, because the
+  79 GHz passives rang after every code edge. The bench now holds the DAC
+  with what vbias feeds (the auxiliary core and the replica with its
+  comparator) and takes about 3.5 minutes at tt and 6 at slow_hot, with the
+  same figures at tt to within 0.2 mV.
 - **Full-drive states of the S-parameter bench.** A twelve-step bisection of
   the forcing source took twelve operating points a state, each with gmin
   stepping. A secant on the logarithm of the core current reaches 2% of the

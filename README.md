@@ -58,31 +58,41 @@ or bias stays a stated estimate in spice/doherty.sp beside the element:
 ## Results
 
 All figures are from the schematic (transistors, no layout yet) and come from
-the sign-off run of this revision on a clean clone (`signoff run
-signoff/molvane.toml`, 2026-12-19), except where a note says otherwise. The
-auxiliary current error with mismatch spans 8 fixed-seed samples a corner.
+the sign-off run of this revision on a clean clone with an empty HOME
+(`.ci/run`, 2026-12-20, commit 06f83b0, which runs `signoff run` on
+signoff/molvane.toml, signoff/carrier_core.toml and signoff/aux_core.toml).
+The auxiliary current error with mismatch spans 8 fixed-seed samples a
+corner. Psat and PAE are thermally settled figures (see Design notes).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
-| gain, dB | at least 3 | 8.81 | 4.06 | 4.85 | 12.15 | met |
-| psat, dBm | at least 11 | 15.67 | 11.26 | not finished | not finished | open |
-| pae_backoff, % | at least 2.5 | 8.48 | 2.67 | not finished | not finished | open |
-| mu, 1 to 160 GHz | above 1 | 1.045 | 1.048 | 1.048 | 0.658 | open |
-| function_tt, zcar_ratio | at most 0.8 | 0.732 | | | | met |
-| function, zcar_ratio | at most 0.8 | 0.732 | 0.833 | not finished | not finished | open |
-| calibration_tt, % | -30 to 30 | 4.85 | | | | met |
-| aux_iq with mismatch, % | -30 to 30 | -7.3 to 13.2 | 6 of 8 runs stop | -7.7 to 11.5 | -7.4 to 16.7 | open |
-| aux_iq_midcode, % | printed | 4.8 | 50.8 | -56.8 | -15.2 | printed |
-| cal_time, us | at most 5 | 1.83 | 1.83 | 1.83 | 1.83 | met |
-| quiescent_power, mW | at most 70 | 58.2 | | | | met |
-| bias_stability, deg | at least 45 | 64.2 | 68.7 | 74.4 | 58.5 | met |
+| gain, dB | at least 3 | 8.06 | 4.38 | 5.14 | 11.03 | met on the schematic |
+| psat, dBm | at least 11 | 16.17 | 13.14 | 13.47 | 17.68 | met on the schematic |
+| pae_backoff, % | at least 2.5 | 8.49 | 3.75 | 4.86 | 10.82 | met on the schematic |
+| pae_backoff_stretch, % | at least 5 | 8.49 | 3.75 | 4.86 | 10.82 | stretch, missed at the slow corners |
+| mu, 1 to 160 GHz, three bias states | above 1 | 1.021 | 1.020 | 1.020 | 1.023 | met on the schematic |
+| function_tt, zcar_ratio | at most 0.8 | 0.704 | | | | met on the schematic |
+| function, zcar_ratio | at most 0.8 | 0.704 | 0.790 | 0.623 | 0.684 | met on the schematic |
+| calibration_tt, % | -30 to 30 | -1.6 | | | | met on the schematic |
+| aux_iq with mismatch, % | -30 to 30 | -9.7 to 3.4 | -1.1 to 10.1 | -4.9 to 8.4 | -18.9 to -2.3 | met on the schematic |
+| aux_iq_midcode, % | printed | 10.3 | -25.3 | 1.9 | 69.6 | printed |
+| cal_time, us | at most 5 | 1.83 | 1.83 | 1.83 | 1.83 | met on the schematic |
+| quiescent_power, mW | at most 70 | 63.7 | | | | met on the schematic |
+| bias_stability, deg | at least 45 | 67.8 | 85.1 | 70.5 | 55.8 | met on the schematic |
 
-Other figures of the same run at tt: psat_settle_db -0.38, bias_drift_mv 13,
-spur_dbc -77, gain_lin_db 8.79, ampm_deg -9.1, s11_db -17.2, calibrated code
-32 (31 from the trim search), v_sense 0.213 V and v_ref 0.213 V. The power
-runs at slow_cold and fast_cold had not finished at the bench's first
-60-minute limit; the limit is now 90 minutes. The model, logic and flow rows
-have no bench yet. signoff/pending gives each open item with its reason.
+The same run's power bench prints at Psat (tt / slow_hot / slow_cold /
+fast_cold): vbias_drift_mv -2.2 / -4.4 / -1.7 / -0.5, carrier_base_drift_mv
+-3.6 / -15.2 / -2.2 / 6.4, vcb_peak_v 2.77 / 2.30 / 2.03 / 3.22,
+vce_ce_peak_v 1.15 / 1.06 / 0.79 / 1.22, vbe_aux_reverse_v 0.36 / 0.33 /
+0.48 / 0.46 and lv_max_v 1.20 / 1.08 / 1.08 / 1.32. The cascode devices
+reach 3.2 V between collector and base at fast_cold, beyond the 2.0 V of
+collector-emitter voltage for which the npn13G2 model is stated; that figure
+is a caveat of the model, not a measured limit. The sparam bench gives s11
+-19.0 / -21.5 / -21.1 / -17.5 dB, and the calibrated code is 30 at tt
+(v_sense 0.200 V, v_ref 0.213 V). The two cores' configurations end SIGNOFF
+OPEN because neither core is drawn yet; the model, logic and flow rows have
+no bench yet. signoff/pending gives each open item with its reason, and the
+plan figures that are not met with theirs.
 
 ## Pins
 
@@ -173,7 +183,7 @@ The project needs the following on the machine:
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off; `signoff run signoff/molvane.toml` judges every row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on signoff/pending. |
+| `signoff` | the project's sign-off, installed on the machine; `signoff run signoff/NAME.toml` judges every row of a configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on signoff/pending. |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | xschem | netlists of the leaf cells |
 | Icarus Verilog | the calibration logic inside ngspice |
@@ -186,10 +196,26 @@ Two commands do all the set-up and work:
 
 - `make sim` builds the netlists and the logic, calibrates the whole IP from
   enable at the typical corner, then runs the 79 GHz power stair and prints
-  its figures. The stair with its 30 ns hold takes about 40 CPU minutes.
+  its figures (about 3 and 5 CPU minutes).
 - `make check` runs the tests: pytest on the measurement package, the
-  sequence runs, and `signoff run signoff/molvane.toml` whole. CI calls
-  `.ci/run`, which installs what it uses and runs `make check`.
+  sequence runs, and `signoff run` on every configuration in signoff/
+  (molvane, carrier_core and aux_core). CI calls `.ci/run`, which installs
+  what it uses and runs `make check`.
+
+Two longer runs stay out of CI, and each appends its figures, or its
+failure, with the commit and command that made them to a committed record:
+
+- `make hold` runs the power bench with a 30 ns hold at Psat with
+  self-heating on, at tt and slow_hot (runs/hold.txt); each takes one to two
+  CPU hours.
+- `make corners` runs the shortest bench of each block at the crossed
+  corners of corners/crossed.toml (runs/corners.txt); the document Crossed
+  corners reads the record.
+
+The DAC's own benches, dac_window and dac_step, carry no specification row,
+so `signoff run` does not run them; their figures are plan figures, taken
+with `signoff sim signoff/molvane.toml dac_window dac_step --corner ...` and
+given on the pending list.
 
 ## Layout of the project
 
@@ -204,7 +230,7 @@ Two commands do all the set-up and work:
 | signoff/ | sign-off configurations (molvane, carrier_core, aux_core), locked limits copies, pending list |
 | corners/ | the crossed-corner configuration that `make corners` runs |
 | runs/ | committed records of the long runs: `make hold` and `make corners` |
-| doc/ | design review and failure notes |
+| doc/ | design review, design failures and crossed corners |
 
 ## Open items
 
