@@ -174,6 +174,11 @@ the error against it.
   a coarse and a fine part, each with a three-level tree of pass switches
   (28 MOS and 6 inverters), with the emitter follower inside the
   multiplier's loop and its collector on vcc.
+- The kit's sg13g2_pr.gds holds one fixed npn13G2 cell with Nx = 1, and its
+  KLayout PCell draws Nx = 1 to 10. One Nx = 10 PCell passed the kit's DRC
+  deck (main and extra rules; the density rules were not run, as they judge
+  a whole chip), so the carrier's CE and CB groups stay devices of Nx = 8
+  that the drawn core can match device for device in LVS.
 - Every run uses a charge tolerance of 1e-15, without which the carrier's
   turn-on at en stops the transient at slow_hot and fast_cold.
 
