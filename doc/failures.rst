@@ -36,8 +36,8 @@ RF path
   at tt in a scratch run. One stopper from the common cb pin to both sides'
   bases damps only the common mode and is what the cores carry.
 - **RF capacitors after the change to cap_rfcmim.** cap_rfcmim of the old
-  cap_cmim sizes shifted the matches, because its RF model adds series
-  inductance of the feed. The carrier input, stabiliser, auxiliary unit input
+  cap_cmim sizes shifted the matches, since its RF model is not that of
+  cap_cmim. The carrier input, stabiliser, auxiliary unit input
   and cascode capacitors were resized and the matches retuned (carrier 60 pH
   and 91 fF, auxiliary 30 pH and 119 fF), in single-frequency S21 sweeps.
 - **Carrier reference resistor in rhigh.** An rhigh reference resistor of
