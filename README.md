@@ -60,7 +60,8 @@ or bias stays a stated estimate in spice/doherty.sp beside the element:
 All figures are from the schematic (transistors, no layout yet) and come from
 the sign-off run of this revision on a clean clone with an empty HOME
 (`.ci/run`, 2026-12-20, commit 06f83b0, which runs `signoff run` on
-signoff/molvane.toml, signoff/carrier_core.toml and signoff/aux_core.toml).
+signoff/molvane.toml, signoff/carrier_core.toml and signoff/aux_core.toml;
+the run on commit c520b34 gave the same figures to the last digit).
 The auxiliary current error with mismatch spans 8 fixed-seed samples a
 corner. Psat and PAE are thermally settled figures (see Design notes).
 
