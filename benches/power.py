@@ -12,11 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim
 from rfmeas import dbm, largest_spur, mean, measure_levels, phasor, read_plot, summarize
-from rfmeas.bench import (ROOT, Corner, Hierarchy, Ngspice, SimulationError, dut_lines, printed,
-                          report, selft_lines)
+from rfmeas.bench import (Corner, Hierarchy, Ngspice, SimulationError, dut_lines, report,
+                          write_selft_cells)
 from rfmeas.stair import join_levels
-from rfmeas.thermal import (junction_rise, largest_across, largest_magnitude, moved_db, peak,
-                            thermal_resistance)
+from rfmeas.thermal import junction_rise, largest_across, largest_magnitude, moved_db, peak
 
 F0 = 79e9
 PERIOD = 1 / F0
@@ -39,21 +38,11 @@ def amplitude(available_dbm):
     return np.sqrt(8 * 50 * 1e-3 * 10 ** (available_dbm / 10))
 
 
-def dissipation(device):
-    return f"@q.{device.path}.qnpn13g2[p]"
-
-
 def voltage(net):
     return f"v({net})"
 
 
 # DECK
-def netlist(corner, path):
-    """The cells and the hand-written levels with each npn13G2's self-heating under one parameter."""
-    lines = selft_lines([corner.netlist, ROOT / "spice" / "molvane.sp"], "hbt_selft")
-    path.write_text("\n".join(lines) + "\n")
-
-
 def stress_nets(hierarchy):
     groups = hierarchy.carrier_ce + hierarchy.carrier_cb + hierarchy.aux_ce + hierarchy.aux_cb
     nets = {net for device in groups + hierarchy.lv_mos for net in device.terminals.values()}
@@ -66,7 +55,7 @@ def stair_vectors(hierarchy):
     nodes += hierarchy.carrier_nodes + hierarchy.cascode_bases + hierarchy.carrier_bases
     nodes += [net for net in stress_nets(hierarchy) if net not in nodes]
     return ([voltage(node) for node in nodes] + ["i(vin_probe)", "i(vvcc)", "i(vvdd)"] + currents
-            + [dissipation(device) for device in hierarchy.hbts])
+            + [trim.dissipation(device) for device in hierarchy.hbts])
 
 
 def deck(corner, hierarchy, cells):
@@ -125,7 +114,7 @@ class Window:
         return abs(v_out) ** 2 / 200
 
     def rises(self, hierarchy, start, stop):
-        return np.array([junction_rise(self.time, self[dissipation(device)],
+        return np.array([junction_rise(self.time, self[trim.dissipation(device)],
                                        float(device.params.get("nx", 1)), start, stop)
                          for device in hierarchy.hbts])
 
@@ -266,7 +255,7 @@ def main():
     corner = Corner()
     hierarchy = Hierarchy(cells=[corner.netlist])
     cells = corner.folder / "power_cells.spice"
-    netlist(corner, cells)
+    write_selft_cells(corner, cells)
     path = corner.folder / "power.sp"
     path.write_text("\n".join(deck(corner, hierarchy, cells)) + "\n")
     hold = os.environ.get(HOLD_VARIABLE) == "1"

@@ -8,20 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim
 from rfmeas import gain_db, lowest_mu, mixed_mode, mu, read_plot, s_matrix
-from rfmeas.bench import (ROOT, Corner, Hierarchy, Ngspice, SimulationError, dut_lines, printed, report,
-                          selft_lines)
+from rfmeas.bench import (Corner, Hierarchy, Ngspice, SimulationError, dut_lines, printed, report,
+                          write_selft_cells)
 
 F0 = 79e9
 SWEEP = "sp lin 319 1g 160g"            # 0.5 GHz steps, 79 GHz on the grid
 AUX_FULL_AMPS = 20e-3                   # auxiliary average current at full drive, both sides
 CARRIER_FULL_AMPS = 40e-3               # carrier average current at Psat, both sides
 S_VECTORS = " ".join(f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
-
-
-def netlist(corner, path):
-    """The cells and the hand-written levels with each npn13G2's self-heating under one parameter."""
-    lines = selft_lines([corner.netlist, ROOT / "spice" / "molvane.sp"], "hbt_selft")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def deck(corner, hierarchy, cells):
@@ -71,9 +65,8 @@ def force_current(ngspice, source, resistor, probes, target, start):
     ngspice.run([f"alter {resistor} = 1"])
 
     def current_at(volts):
-        lines = ngspice.run([f"alter {source} = {volts:.6f}", "op",
-                             f"let amps = {probe_sum(probes)}", "print amps"])
-        return printed(lines, "amps")
+        ngspice.run([f"alter {source} = {volts:.6f}", "op"])
+        return current(ngspice, probes)
 
     volts = start
     amps = current_at(volts)
@@ -117,7 +110,7 @@ def main():
     corner = Corner()
     hierarchy = Hierarchy(cells=[corner.netlist])
     cells = corner.folder / "sparam_cells.spice"
-    netlist(corner, cells)
+    write_selft_cells(corner, cells)
     path = corner.folder / "sparam.sp"
     path.write_text("\n".join(deck(corner, hierarchy, cells)) + "\n")
 
@@ -136,12 +129,12 @@ def main():
         vbias_cal = printed(lines, f"v({hierarchy.vbias})")
         carrier_cal = printed(lines, "carrier_amps")
         carrier_bias = printed(lines, f"v({hierarchy.carrier_bias})")
-        aux_full, vforce = force_current(ngspice, "vforce", "rforce", hierarchy.aux_emitter,
-                                         AUX_FULL_AMPS, vbias_cal)
+        _, vforce = force_current(ngspice, "vforce", "rforce", hierarchy.aux_emitter,
+                                  AUX_FULL_AMPS, vbias_cal)
         aux_full = heated(ngspice, hierarchy, hierarchy.aux_emitter)
         ngspice.run([SWEEP, f"write sparam_full.raw {S_VECTORS}"])
-        carrier_full, _ = force_current(ngspice, "vforce_car", "rforce_car", hierarchy.carrier_emitter,
-                                        CARRIER_FULL_AMPS, carrier_bias)
+        force_current(ngspice, "vforce_car", "rforce_car", hierarchy.carrier_emitter,
+                      CARRIER_FULL_AMPS, carrier_bias)
         carrier_full = heated(ngspice, hierarchy, hierarchy.carrier_emitter)
         aux_full = current(ngspice, hierarchy.aux_emitter)
         ngspice.run([SWEEP, f"write sparam_both.raw {S_VECTORS}"])

@@ -34,7 +34,6 @@ from rfmeas.bench import printed
 from rfmeas.thermal import thermal_resistance
 
 BITS = 6
-PARAMS = [f"b{bit}" for bit in reversed(range(BITS))]    # b5 first
 
 
 def drive_lines(code=32, node="code{bit}_d", supply="vdd_low",

@@ -210,6 +210,12 @@ def selft_lines(paths, parameter):
         yield line
 
 
+def write_selft_cells(corner, path, parameter="hbt_selft"):
+    """The corner's cells and the hand-written levels, with each npn13G2's selft={parameter}."""
+    lines = selft_lines([corner.netlist, ROOT / "spice" / "molvane.sp"], parameter)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # TEST FIXTURE
 def dut_lines(corner, hierarchy=None):
     """Supplies, reference, logic inputs and the instance, without the code inputs."""
