@@ -4,9 +4,9 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl check test sequences sim signoff hold corners clean
+.PHONY: all netlists layout rtl check test sequences sim signoff hold corners clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -22,6 +22,15 @@ build/xschem/%.spice: xschem/%.sch
 build/xschem/aux_core.spice: xschem/aux_unit.sch xschem/aux_unit.sym
 build/xschem/replica.spice: xschem/replica_unit.sch xschem/replica_unit.sym
 build/xschem/bias_dac.spice: xschem/dac_switch_p.sch xschem/dac_switch_p.sym xschem/dac_switch_n.sch xschem/dac_switch_n.sym
+
+# DRAWN CORES
+DRAWN := carrier_core aux_core
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	@mkdir -p build/layout
+	$(PYTHON) $< $@
 
 # CALIBRATION LOGIC
 rtl: build/rtl/cal_search.vvp

@@ -1,4 +1,5 @@
 * Molvane bias loop stability, Tian double injection
+* benches/loops.py runs this deck with its probes put into the cores.
 
 .include $ROOT/spice/molvane.sp
 

@@ -146,3 +146,46 @@ def devices(subckts, cell, path, nodes):
             yield Device(name, element.cell, dict(zip(ports, nets)), element.params)
         else:
             raise NetlistError(f"{name}: no subcircuit or kit device '{element.cell}'")
+
+
+# LOOP PROBES
+def probe_emitter(text, cell, device, probe, name):
+    """Netlist text with a loop probe at the emitter of one device inside cell.
+
+    The device's emitter moves to a new net, probe. A 0 V source vprobe_NAME
+    joins it to the old emitter net, and a 0 A source iprobe_NAME draws from
+    that net to the cell's gnd port. Continuation lines are joined and
+    comments dropped.
+    """
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    inside, ports, found, out = False, [], 0, []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = words[1].lower() == cell
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+        elif inside and keyword == ".ends":
+            if "gnd" not in ports:
+                raise NetlistError(f"'{cell}' has no gnd port for the probe's current source")
+            out += [f"vprobe_{name} {probe} {emitter} 0", f"iprobe_{name} {emitter} gnd 0"]
+            inside = False
+        elif inside and keyword == device:
+            nodes = [index for index, word in enumerate(words[1:], 1) if "=" not in word]
+            if len(nodes) != 5 or words[nodes[-1]].lower() != "npn13g2":
+                raise NetlistError(f"{cell}.{device} is not an npn13G2 instance")
+            emitter = words[nodes[2]]
+            if emitter.lower() == probe:
+                raise NetlistError(f"{cell}.{device}: its emitter is already on {probe}")
+            words[nodes[2]] = probe
+            line = " ".join(words)
+            found += 1
+        out.append(line)
+    if found != 1:
+        raise NetlistError(f"expected one '{device}' in '{cell}', found {found}")
+    return "\n".join(out) + "\n"

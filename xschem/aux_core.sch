@@ -137,17 +137,9 @@ C {sg13g2_pr/npn13G2.sym} 2620 -340 0 0 {name=Qcasc model=npn13G2 spiceprefix=X 
 N 2400 -340 2600 -340 {lab=casc_ref}
 N 2640 -370 2640 -500 {lab=vcc}
 C {lab_pin.sym} 2640 -340 0 1 {name=l12 sig_type=std_logic lab=gnd}
-N 2640 -310 2640 -260 {lab=casc_emitter}
-C {lab_pin.sym} 2640 -280 0 0 {name=l13 sig_type=std_logic lab=casc_emitter}
+N 2640 -310 2640 -200 {lab=vcasc}
 T {Nx = 6 at 0.84 mA,
 38 ohm at vcasc at tt} 2660 -440 0 0 0.2 0.2 {}
-C {vsource.sym} 2640 -230 0 0 {name=Vprobe_aux_cascode value=0 lvs_ignore=short}
-C {isource.sym} 2640 -140 0 0 {name=Iprobe_aux_cascode value=0 lvs_ignore=open}
-N 2640 -200 2640 -170 {lab=vcasc}
-N 2640 -110 2640 300 {lab=gnd}
-T {loop-gain probe,
-0 V and 0 A,
-ignored by LVS} 2660 -90 0 0 0.2 0.2 {}
 N 2640 -200 2900 -200 {lab=vcasc}
 N 2900 -200 3200 -200 {lab=vcasc}
 N 3200 -200 3500 -200 {lab=vcasc}
@@ -178,23 +170,3 @@ T {undamped 220 fF for the
 even harmonics of the
 CB base current, RF MIM
 for its feed inductance} 3610 -160 0 0 0.2 0.2 {}
-C {capa.sym} 3800 250 0 0 {name=Cw_mid_p value=6f m=1 lvs_ignore=open}
-C {capa.sym} 3860 250 0 0 {name=Cw_out_p value=6f m=1 lvs_ignore=open}
-C {capa.sym} 3920 250 0 0 {name=Cw_mid_n value=6f m=1 lvs_ignore=open}
-C {capa.sym} 3980 250 0 0 {name=Cw_out_n value=6f m=1 lvs_ignore=open}
-C {capa.sym} 4040 250 0 0 {name=Cw_vbias value=10f m=1 lvs_ignore=open}
-C {capa.sym} 4100 250 0 0 {name=Cw_vcasc value=10f m=1 lvs_ignore=open}
-N 3800 280 3800 300 {lab=gnd}
-N 3860 280 3860 300 {lab=gnd}
-N 3920 280 3920 300 {lab=gnd}
-N 3980 280 3980 300 {lab=gnd}
-N 4040 280 4040 300 {lab=gnd}
-N 4100 280 4100 300 {lab=gnd}
-C {lab_pin.sym} 3800 220 0 0 {name=l15 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} 3860 220 0 0 {name=l16 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 3920 220 0 0 {name=l17 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 3980 220 0 0 {name=l18 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4040 220 0 0 {name=l19 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 4100 220 0 0 {name=l20 sig_type=std_logic lab=vcasc}
-T {wire-load estimates, ignored by LVS,
-removed once the cell is drawn} 3780 130 0 0 0.2 0.2 {}

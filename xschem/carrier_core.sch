@@ -233,18 +233,9 @@ N 3120 -430 3120 -600 {lab=vcc}
 C {lab_pin.sym} 3120 -400 0 1 {name=l26 sig_type=std_logic lab=gnd}
 T {supplies the CE
 base currents} 3140 -470 0 0 0.2 0.2 {}
-N 3120 -370 3120 -330 {lab=buffer}
-C {lab_pin.sym} 3120 -350 0 0 {name=l27 sig_type=std_logic lab=buffer}
-C {vsource.sym} 3120 -300 0 0 {name=Vprobe_carrier_mirror value=0 lvs_ignore=short}
-N 3120 -270 3120 -200 {lab=bias}
+N 3120 -370 3120 -200 {lab=bias}
 N 2960 -200 3120 -200 {lab=bias}
 C {lab_wire.sym} 3040 -200 0 0 {name=l28 sig_type=std_logic lab=bias}
-N 3120 -200 3120 -180 {lab=bias}
-C {isource.sym} 3120 -150 0 0 {name=Iprobe_carrier_mirror value=0 lvs_ignore=open}
-N 3120 -120 3120 260 {lab=gnd}
-T {loop-gain probe,
-0 V and 0 A,
-ignored by LVS} 3140 -90 0 0 0.2 0.2 {}
 N 3120 -200 3300 -200 {lab=bias}
 N 3300 -200 3300 -180 {lab=bias}
 C {sg13g2_pr/rppd.sym} 3300 -150 0 0 {name=Rbuffer_pull w=1u l=28u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -274,17 +265,9 @@ C {sg13g2_pr/npn13G2.sym} 3920 -340 0 0 {name=Qcasc model=npn13G2 spiceprefix=X 
 N 3700 -340 3900 -340 {lab=casc_ref}
 N 3940 -370 3940 -600 {lab=vcc}
 C {lab_pin.sym} 3940 -340 0 1 {name=l30 sig_type=std_logic lab=gnd}
-N 3940 -310 3940 -260 {lab=casc_emitter}
-C {lab_pin.sym} 3940 -280 0 0 {name=l31 sig_type=std_logic lab=casc_emitter}
+N 3940 -310 3940 -200 {lab=vcasc}
 T {Nx = 6 at 0.84 mA,
 38 ohm at vcasc at tt} 3960 -440 0 0 0.2 0.2 {}
-C {vsource.sym} 3940 -230 0 0 {name=Vprobe_carrier_cascode value=0 lvs_ignore=short}
-C {isource.sym} 3940 -140 0 0 {name=Iprobe_carrier_cascode value=0 lvs_ignore=open}
-N 3940 -200 3940 -170 {lab=vcasc}
-N 3940 -110 3940 260 {lab=gnd}
-T {loop-gain probe,
-0 V and 0 A,
-ignored by LVS} 3960 -90 0 0 0.2 0.2 {}
 N 3940 -200 4200 -200 {lab=vcasc}
 N 4200 -200 4500 -200 {lab=vcasc}
 N 4500 -200 4800 -200 {lab=vcasc}
@@ -315,23 +298,3 @@ T {undamped 220 fF for the
 even harmonics of the
 CB base current, RF MIM
 for its feed inductance} 4910 -160 0 0 0.2 0.2 {}
-C {capa.sym} 5100 210 0 0 {name=Cw_mid_p value=4f m=1 lvs_ignore=open}
-C {capa.sym} 5160 210 0 0 {name=Cw_out_p value=6f m=1 lvs_ignore=open}
-C {capa.sym} 5220 210 0 0 {name=Cw_mid_n value=4f m=1 lvs_ignore=open}
-C {capa.sym} 5280 210 0 0 {name=Cw_out_n value=6f m=1 lvs_ignore=open}
-C {capa.sym} 5340 210 0 0 {name=Cw_bias value=5f m=1 lvs_ignore=open}
-C {capa.sym} 5400 210 0 0 {name=Cw_vcasc value=10f m=1 lvs_ignore=open}
-N 5100 240 5100 260 {lab=gnd}
-N 5160 240 5160 260 {lab=gnd}
-N 5220 240 5220 260 {lab=gnd}
-N 5280 240 5280 260 {lab=gnd}
-N 5340 240 5340 260 {lab=gnd}
-N 5400 240 5400 260 {lab=gnd}
-C {lab_pin.sym} 5100 180 0 0 {name=l33 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} 5160 180 0 0 {name=l34 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 5220 180 0 0 {name=l35 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 5280 180 0 0 {name=l36 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 5340 180 0 0 {name=l37 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 5400 180 0 0 {name=l38 sig_type=std_logic lab=vcasc}
-T {wire-load estimates, ignored by LVS,
-removed once the cell is drawn} 5080 130 0 0 0.2 0.2 {}
