@@ -173,6 +173,8 @@ def probe_emitter(text, cell, device, probe, name):
         elif inside and keyword == ".ends":
             if "gnd" not in ports:
                 raise NetlistError(f"'{cell}' has no gnd port for the probe's current source")
+            if found != 1:
+                raise NetlistError(f"expected one '{device}' in '{cell}', found {found}")
             out += [f"vprobe_{name} {probe} {emitter} 0", f"iprobe_{name} {emitter} gnd 0"]
             inside = False
         elif inside and keyword == device:

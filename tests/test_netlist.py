@@ -1,7 +1,7 @@
 import pytest
 
 from rfmeas.bench import Hierarchy, selft_lines
-from rfmeas.netlist import NetlistError, devices, read_subckts
+from rfmeas.netlist import NetlistError, devices, probe_emitter, read_subckts
 
 PASSIVES = """* passives
 .subckt lq a b l=100p
@@ -195,3 +195,39 @@ def test_selft_on_every_npn13g2_instance(tmp_path):
                      "XR1 c b gnd rppd w=1u l=2u",
                      "XQ3 c b e gnd npn13G2v Nx=1",
                      ".ends"]
+
+
+# LOOP PROBES
+FOLLOWERS = """* two cells with a follower each
+.subckt core vcc ref bias gnd
+XQbuffer vcc ref
++ bias gnd npn13G2 Nx=1
+XQref ref bias gnd gnd npn13g2 nx=1
+.ends
+.subckt other vcc ref bias gnd
+XQbuffer vcc ref bias gnd npn13G2 Nx=1
+.ends
+"""
+
+
+def test_probe_splits_only_the_named_emitter():
+    text = probe_emitter(FOLLOWERS, "core", "xqbuffer", "buffer", "mirror")
+    lines = text.splitlines()
+    assert "XQbuffer vcc ref buffer gnd npn13G2 Nx=1" in lines
+    assert "XQref ref bias gnd gnd npn13g2 nx=1" in lines
+    assert lines.index("vprobe_mirror buffer bias 0") < lines.index(".ends")
+    assert lines.index("iprobe_mirror bias gnd 0") < lines.index(".ends")
+    assert lines.count("vprobe_mirror buffer bias 0") == 1
+    assert lines[-2] == "XQbuffer vcc ref bias gnd npn13G2 Nx=1"
+
+
+@pytest.mark.parametrize("cell, device", [("core", "xqcasc"), ("none", "xqbuffer"), ("core", "xqref")])
+def test_probe_refuses_a_missing_or_wrong_device(cell, device):
+    text = FOLLOWERS.replace("XQref ref bias gnd gnd npn13g2", "XQref ref bias gnd gnd rppd")
+    with pytest.raises(NetlistError):
+        probe_emitter(text, cell, device, "buffer", "mirror")
+
+
+def test_probe_refuses_a_cell_without_gnd():
+    with pytest.raises(NetlistError):
+        probe_emitter(FOLLOWERS.replace(" gnd\n", " vss\n", 1), "core", "xqbuffer", "buffer", "mirror")
