@@ -4,7 +4,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl check test sequences sim signoff hold corners clean
+.PHONY: all netlists layout plots rtl check test sequences sim signoff hold corners clean
 
 all: netlists layout rtl
 
@@ -31,6 +31,12 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/layout
 	$(PYTHON) $< $@
+
+# Layout pictures for the documents, written from the built GDS
+plots: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds doc/plot_layout.py
+	$(PYTHON) doc/plot_layout.py $< $@
 
 # CALIBRATION LOGIC
 rtl: build/rtl/cal_search.vvp
