@@ -200,12 +200,14 @@ of the reference resistor} 2620 -580 0 0 0.2 0.2 {}
 T {rhigh share raises
 the current when hot} 2910 -480 0 0 0.2 0.2 {}
 N 2690 -380 2690 -360 {lab=ref}
-C {sg13g2_pr/cap_cmim.sym} 2690 -330 0 0 {name=Cref model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2690 -330 0 0 {name=Cref model=cap_cmim w=88.5u l=38u m=1 spiceprefix=X}
 N 2690 -300 2690 -280 {lab=gnd}
 C {lab_pin.sym} 2690 -280 0 0 {name=l45 sig_type=std_logic lab=gnd}
 T {about 5 pF, dominant pole;
 ref rises slowly at enable,
-so the CE bases never overshoot} 2420 -520 0 0 0.2 0.2 {}
+so the CE bases never overshoot;
+88.5 x 38 um, the area of 58 x 58,
+so it spans the core's height} 2420 -540 0 0 0.2 0.2 {}
 N 2800 -420 2800 -400 {lab=ref}
 N 2800 -400 2800 -380 {lab=ref}
 N 2800 -380 2800 -330 {lab=ref}
