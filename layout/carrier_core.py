@@ -11,6 +11,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 NX = 8
+FINGER = 1.85                  # emitter pitch of npn13G2
+STRAP = 1.0                    # mid-node strap a finger
 PITCH = 20.3                   # between the two devices of a group
 FIRST = 7.35                   # origin of the inner device of a group
 ROW_CB = 7.6                   # CB row above the CE row
@@ -92,24 +94,31 @@ def rf_side(core, sign, name):
     for origin in (inner, outer):
         half.place("npn13G2", origin, 0, Nx=NX)
         half.place("npn13G2", origin, ROW_CB, Nx=NX)
-        half.cuts("Via1", origin - 0.925, 1.02, origin + 13.875, 1.46)
-        half.cuts("Via1", origin - 0.925, ROW_CB + 1.02, origin + 13.875, ROW_CB + 1.46)
 
     # EMITTER STRAP TO THE CENTRE
     half.rect("Metal2", 1.7, -0.785, LAST, 0.77)
     half.rect("Metal2", 1.7, -3.0, 6.1, 0.77)
-    half.rect("Metal3", 1.7, -3.0, LAST, 0.77)
-    half.cuts("Via2", 1.7, -0.785, LAST, 0.77)
+    half.rect("Metal3", 1.7, -3.0, LAST, 0.4)
+    half.cuts("Via2", 1.7, -0.785, LAST, 0.4)
     half.cuts("Via2", 1.7, -3.0, 6.1, -0.785)
-    half.port("Metal3", "ve_" + name, 1.7, -3.0, 4.0, 0.77)
+    half.port("Metal3", "ve_" + name, 1.7, -3.0, 4.0, 0.4)
 
-    # MID NODE, CE COLLECTORS TO CB EMITTERS
-    half.rect("Metal2", inner - 0.925, 1.02, LAST, ROW_CB + 0.77)
-
-    # CB COLLECTORS TO THE OUTPUT EDGE
-    half.rect("Metal2", inner - 0.925, ROW_CB + 1.02, LAST, TOP)
-    half.rect("Metal3", inner - 0.925, ROW_CB + 1.02, LAST, TOP)
-    half.cuts("Via2", inner - 0.925, ROW_CB + 1.02, LAST, TOP)
+    # MID NODE AND OUTPUT
+    # Each collector bar is tapped by one via a finger, and the mid node runs
+    # as one strap a finger, so that little metal faces the emitter bars, the
+    # CB bases and the output: the carrier lost 3 dB of Psat to that coupling
+    # with full sheets.
+    for origin in (inner, outer):
+        for finger in range(NX):
+            x = origin + FINGER * finger
+            half.rect("Metal2", x - 0.2, 1.045, x + 0.2, 1.435)
+            half.cuts("Via1", x - 0.2, 1.045, x + 0.2, 1.435)
+            half.rect("Metal2", x - STRAP / 2, 1.045, x + STRAP / 2, ROW_CB - 0.385)
+            half.rect("Metal2", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
+            half.cuts("Via1", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
+            half.cuts("Via2", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
+    half.rect("Metal2", inner + FINGER * (NX - 1), 2.5, outer, 3.5)
+    half.rect("Metal3", inner - 0.925, ROW_CB + 1.045, LAST, TOP)
     half.port("Metal3", "out" + name, inner - 0.925, TOP - 1.0, LAST, TOP)
 
     # CB BASES, JOINED ACROSS THE CENTRE
