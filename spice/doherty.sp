@@ -53,8 +53,12 @@ Xls_car vcc feed_car lq l=6p                 $ supply wiring estimate
 Xls_aux vcc feed_aux lq l=6p                 $ supply wiring estimate
 
 * OUTPUT COMBINER
-Xinv_p car_p node_a_p feed_car gnd inverter lfeed=240p cinv=5f
-Xinv_n car_n node_a_n feed_car gnd inverter lfeed=240p cinv=5f
+* The carrier feed inductors also resonate the output wiring of the drawn
+* carrier core, 10.5 fF a side from extraction. With 240 pH that wiring cost
+* 1.4 dB of Psat and raised zcar_ratio to 0.817, and 170 pH gives 13.2 dBm and
+* 0.759 (power bench at slow_hot on the extracted carrier).
+Xinv_p car_p node_a_p feed_car gnd inverter lfeed=170p cinv=5f
+Xinv_n car_n node_a_n feed_car gnd inverter lfeed=170p cinv=5f
 Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=62p deg=10
 Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=62p deg=10
 Xtr_p node_a_p rf_outp gnd transformer
