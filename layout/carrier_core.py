@@ -2,11 +2,6 @@ import sys
 
 from kit import Sheet, pya
 
-# Side p is drawn at x < 0 as the mirror image of side n; u is the distance
-# from the centre line. The CE row sits at y = 0, the CB row above it, the
-# input network below, the bias mirror to the left and the cascode-base
-# follower to the right.
-
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
@@ -58,7 +53,10 @@ class Core(Sheet):
 
 
 class Half:
-    """One side of the RF path, in u (outward from the centre line) and y."""
+    """One side of the RF path, in u (outward from the centre line) and y.
+
+    Side n is drawn at x = u and side p as its mirror image at x = -u.
+    """
 
     def __init__(self, core, sign):
         self.core, self.sign = core, sign
@@ -104,10 +102,9 @@ def rf_side(core, sign, name):
     half.port("Metal3", "ve_" + name, 1.7, -3.0, 4.0, 0.4)
 
     # MID NODE AND OUTPUT
-    # Each collector bar is tapped by one via a finger, and the mid node runs
-    # as one strap a finger, so that little metal faces the emitter bars, the
-    # CB bases and the output: the carrier lost 3 dB of Psat to that coupling
-    # with full sheets.
+    # Each collector bar is tapped by one via a finger and the mid node runs as
+    # one strap a finger, so little metal faces the emitter bars, the CB bases
+    # and the output. Full sheets here cost the carrier 3 dB of Psat at slow_hot.
     for origin in (inner, outer):
         for finger in range(NX):
             x = origin + FINGER * finger
@@ -190,6 +187,7 @@ def centre(core):
 
 def mirror_bias(core):
     # CREF OVER THE BLOCK
+    # Its bottom plate is gnd, so it shields the bias parts drawn under it.
     right = -58.6
     core.place("cmim", right - 88.5, -26.6, w="88.5u", l="38u")     # Cref
     core.stack("Metal1", "Metal5", right - 88.0, -27.1, right - 1.0, -26.7)
@@ -219,6 +217,7 @@ def mirror_bias(core):
     core.rect("Metal1", -66.4, -17.0, -66.0, -13.52)
     core.rect("Metal1", -66.4, -13.76, -64.9, -13.52)
 
+    # The nmos PCell has no gate contact, so one is drawn above the gate.
     core.place("nmos", -78.0, -17.0, w="1u", l="0.13u", ng=1)      # Men
     core.rect("GatPoly", -77.76, -15.82, -77.43, -15.38)
     core.rect("Cont", -77.675, -15.68, -77.515, -15.52)
