@@ -1,22 +1,30 @@
 import sys
+from contextlib import contextmanager
 
-from kit import Sheet, pya
+from kit import LAYERS, PIN, TEXT, Sheet, pya
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
+# RF GROUPS, side p above the centre line y = 0
 NX = 8
 FINGER = 1.85                  # emitter pitch of npn13G2
 STRAP = 1.0                    # mid-node strap a finger
 PITCH = 20.3                   # between the two devices of a group
-FIRST = 7.35                   # origin of the inner device of a group
-ROW_CB = 7.6                   # CB row above the CE row
-TOP = 12.0
-BOTTOM = -28.2
-BUS = (BOTTOM, -26.6)          # ground bus along the bottom edge
-LAST = FIRST + PITCH + 13.875  # outer end of the emitter bars
+SPAN = (-0.925, PITCH + 13.875)  # emitter bars of a group
+ROW_CE = 3.6
+ROW_CB = 11.2
+TOP = 15.6
+GAP = 1.0                      # half the gap between ve_p and ve_n
+BASE_END = 34.3
 
-# Lines on Metal4 over the emitter straps, which are RF ground
+# Bias blocks are drawn in their own coordinates, moved down by DROP
+DROP = -8.0
+CASCODE_X = -8.0
+CENTRE_X = 135.0
+MIRROR_X = 290.0
+BUS = (-28.2, -26.6)           # ground bus along the bottom edge
+LINE_SENSE = (-4.3, -3.7)
 LINE_VCC = (-2.9, -2.1)
 LINE_REF = (-1.5, -0.7)
 LINE_BIAS = (-0.1, 0.7)
@@ -27,6 +35,36 @@ def snap(value):
 
 
 class Core(Sheet):
+
+    def __init__(self, name):
+        super().__init__(name)
+        self.trans = pya.DCplxTrans()
+
+    @contextmanager
+    def frame(self, trans):
+        saved = self.trans
+        self.trans = saved * trans
+        yield
+        self.trans = saved
+
+    def box(self, x1, y1, x2, y2):
+        return self.trans * pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = self.box(x1, y1, x2, y2)
+        Sheet.rect(self, layer, box.left, box.bottom, box.right, box.top)
+
+    def port(self, layer, name, x1, y1, x2, y2):
+        box = self.box(x1, y1, x2, y2)
+        number = LAYERS[layer][0]
+        Sheet.rect(self, layer, box.left, box.bottom, box.right, box.top)
+        self.top.shapes(self.layout.layer(number, PIN)).insert(box)
+        self.top.shapes(self.layout.layer(number, TEXT)).insert(pya.DText(name, box.center().x, box.center().y))
+
+    def place(self, device, x, y, rotation=0, mirror=False, **params):
+        trans = self.trans * pya.DCplxTrans(1, rotation, mirror, x, y)
+        return Sheet.place(self, device, trans.disp.x, trans.disp.y,
+                           rotation=trans.angle, mirror=trans.is_mirror(), **params)
 
     def cuts(self, cut, x1, y1, x2, y2):
         size, pitch, margin = (0.42, 0.84, 0.42) if cut == "TopVia1" else (0.19, 0.48, 0.1)
@@ -52,110 +90,109 @@ class Core(Sheet):
         self.place("ptap1", x, y, w="1u", l="1u")
 
 
-class Half:
-    """One side of the RF path, in u (outward from the centre line) and y.
-
-    Side n is drawn at x = u and side p as its mirror image at x = -u.
-    """
-
-    def __init__(self, core, sign):
-        self.core, self.sign = core, sign
-
-    def x(self, u):
-        return self.sign * u
-
-    def rect(self, layer, u1, y1, u2, y2):
-        self.core.rect(layer, self.x(u1), y1, self.x(u2), y2)
-
-    def stack(self, lower, upper, u1, y1, u2, y2):
-        self.core.stack(lower, upper, self.x(u1), y1, self.x(u2), y2)
-
-    def cuts(self, cut, u1, y1, u2, y2):
-        self.core.cuts(cut, self.x(u1), y1, self.x(u2), y2)
-
-    def port(self, layer, name, u1, y1, u2, y2):
-        self.core.port(layer, name, self.x(u1), y1, self.x(u2), y2)
-
-    def place(self, device, u, y, **params):
-        trans = pya.DCplxTrans(1, 0, False, u, y)
-        if self.sign < 0:
-            trans = pya.DCplxTrans(1, 180, True, 0, 0) * trans
-        self.core.place(device, trans.disp.x, trans.disp.y,
-                        rotation=trans.angle, mirror=trans.is_mirror(), **params)
-
-
-def rf_side(core, sign, name):
-    half = Half(core, sign)
-    inner, outer = FIRST, FIRST + PITCH
-
+def rf_side(core, name):
     # CE AND CB GROUPS
-    for origin in (inner, outer):
-        half.place("npn13G2", origin, 0, Nx=NX)
-        half.place("npn13G2", origin, ROW_CB, Nx=NX)
+    for origin in (0, PITCH):
+        core.place("npn13G2", origin, ROW_CE, Nx=NX)
+        core.place("npn13G2", origin, ROW_CB, Nx=NX)
 
-    # EMITTER STRAP TO THE CENTRE
-    half.rect("Metal2", 1.7, -0.785, LAST, 0.77)
-    half.rect("Metal2", 1.7, -3.0, 6.1, 0.77)
-    half.rect("Metal3", 1.7, -3.0, LAST, 0.4)
-    half.cuts("Via2", 1.7, -0.785, LAST, 0.4)
-    half.cuts("Via2", 1.7, -3.0, 6.1, -0.785)
-    half.port("Metal3", "ve_" + name, 1.7, -3.0, 4.0, 0.4)
+    # EMITTER PLATE
+    # The plate stops GAP short of the centre line, where the level above
+    # joins ve_p and ve_n across the whole group width.
+    core.rect("Metal2", SPAN[0], ROW_CE - 0.785, SPAN[1], ROW_CE + 0.77)
+    for origin in (0, PITCH):
+        core.cuts("Via2", origin - 0.925, ROW_CE - 0.785, origin + 13.875, ROW_CE + 0.4)
+    core.port("Metal3", "ve_" + name, SPAN[0], GAP, SPAN[1], ROW_CE + 0.4)
 
     # MID NODE AND OUTPUT
     # Each collector bar is tapped by one via a finger and the mid node runs as
-    # one strap a finger, so little metal faces the emitter bars, the CB bases
-    # and the output. Full sheets here cost the carrier 3 dB of Psat at slow_hot.
-    for origin in (inner, outer):
+    # one strap a finger, so little metal faces the emitters, the CB bases and
+    # the output.
+    for origin in (0, PITCH):
         for finger in range(NX):
             x = origin + FINGER * finger
-            half.rect("Metal2", x - 0.2, 1.045, x + 0.2, 1.435)
-            half.cuts("Via1", x - 0.2, 1.045, x + 0.2, 1.435)
-            half.rect("Metal2", x - STRAP / 2, 1.045, x + STRAP / 2, ROW_CB - 0.385)
-            half.rect("Metal2", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
-            half.cuts("Via1", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
-            half.cuts("Via2", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
-    half.rect("Metal2", inner + FINGER * (NX - 1), 2.5, outer, 3.5)
-    half.rect("Metal3", inner - 0.925, ROW_CB + 1.045, LAST, TOP)
-    half.port("Metal3", "out" + name, inner - 0.925, TOP - 1.0, LAST, TOP)
+            core.rect("Metal2", x - 0.2, ROW_CE + 1.045, x + 0.2, ROW_CE + 1.435)
+            core.cuts("Via1", x - 0.2, ROW_CE + 1.045, x + 0.2, ROW_CE + 1.435)
+            core.rect("Metal2", x - STRAP / 2, ROW_CE + 1.045, x + STRAP / 2, ROW_CB - 0.385)
+            core.rect("Metal2", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
+            core.cuts("Via1", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
+            core.cuts("Via2", x - 0.2, ROW_CB + 1.045, x + 0.2, ROW_CB + 1.435)
+    core.rect("Metal2", FINGER * (NX - 1), ROW_CE + 2.5, PITCH, ROW_CE + 3.5)
+    core.rect("Metal3", SPAN[0], ROW_CB + 1.045, SPAN[1], TOP)
+    core.port("Metal3", "out" + name, SPAN[0], TOP - 1.0, SPAN[1], TOP)
 
-    # CB BASES, JOINED ACROSS THE CENTRE
-    half.rect("Metal1", 0, ROW_CB - 2.5, LAST + 0.05, ROW_CB - 1.02)
-
-    # CE BASES
-    half.rect("Metal1", 5.0, -2.5, LAST + 0.05, -1.02)
-
-    # BASE FEED AND SENSE
-    half.place("rppd", 5.0, -15.5, w="0.5u", l="10u", b=0)         # Rsense
-    half.rect("Metal1", 5.0, -5.37, 5.5, -1.02)
-    half.rect("Metal1", 0.9, -16.26, 5.5, -16.02)
-    half.rect("Metal1", 5.0, -16.26, 5.5, -15.63)
-    half.place("rppd", 6.4, -5.0, w="1u", l="0.5u", b=0)           # Rfeed
-    half.rect("Metal1", 6.4, -4.37, 7.4, -1.02)
-    half.cuts("Via1", 6.42, -5.43, 7.38, -5.13)
-    half.rect("Metal2", 0, -5.6, 7.4, -5.0)
+    # BASES
+    core.rect("Metal1", -0.975, ROW_CB - 2.5, BASE_END, ROW_CB - 1.02)
+    core.rect("Metal1", -8.5, ROW_CE - 2.2, BASE_END, ROW_CE - 1.02)
 
     # INPUT NETWORK
-    stab, stab_y = 14.0, -21.6
-    half.place("rfcmim", stab, stab_y, w="9.5u", l="9.5u", wfeed="5u")      # Cstab
-    half.rect("TopMetal1", stab - 5.6, -19.35, stab - 3.6, -4.3)
-    half.stack("Metal1", "TopMetal1", stab - 5.6, -6.1, stab - 3.6, -4.3)
-    half.rect("Metal1", stab - 5.6, -6.1, stab - 3.6, -1.02)
+    core.place("rfcmim", -15.5, 6.5, rotation=90, w="9.5u", l="9.5u", wfeed="5u")      # Cstab
+    core.rect("TopMetal1", -22.75, 0.9, -2.3, 2.9)
+    core.stack("Metal1", "TopMetal1", -4.3, 0.9, -2.3, 2.9)
+    core.place("rppd", -8.5, 4.0, w="4u", l="9u", b=0)             # Rstab
+    core.rect("Metal1", -8.5, 1.4, -4.5, 3.87)
+    core.rect("Metal1", -8.5, 13.13, -4.5, 14.0)
+    core.stack("Metal1", "Metal5", -8.5, 13.13, -4.5, 14.0)
+    core.rect("Metal5", -8.5, 13.13, -4.5, 21.6)
+    core.rect("Metal5", -22.75, 19.6, -4.5, 21.6)
+    core.place("rfcmim", -37.3, 14.0, rotation=180, mirror=True,
+               w="10.5u", l="10.5u", wfeed="5u")                   # Cin
+    core.rect("TopMetal1", -33.7, 19.6, -17.75, 21.6)
+    core.cuts("TopVia1", -22.75, 19.6, -17.75, 21.6)
+    core.port("Metal5", "in" + name, -53.4, 16.75, -51.4, 21.75)
+    core.rect("Metal1", -32.0, 9.0, -30.0, 12.0)
+    core.rect("Metal1", -29.0, 0.0, -27.0, 1.2)
 
-    half.place("rppd", 29.8, -14.03, w="4u", l="9u", b=0)          # Rstab
-    half.rect("Metal1", 30.0, -4.9, 33.6, -1.02)
-    half.rect("Metal1", 30.3, -15.2, 33.3, -14.16)
-    half.stack("Metal1", "Metal5", 30.3, -15.2, 33.3, -14.3)
+    # BASE FEED AND SENSE
+    core.rect("Metal1", BASE_END, ROW_CE - 2.2, 39.1, ROW_CE - 1.53)
+    core.rect("Metal1", 37.2, ROW_CE - 2.2, 37.7, 4.78)
+    core.place("rppd", 38.1, 2.2, w="1u", l="0.5u", b=0)           # Rfeed
+    core.rect("Metal1", 38.1, 2.83, 39.1, 3.5)
+    core.stack("Metal1", "Metal3", 38.1, 3.0, 39.1, 3.5)
+    core.rect("Metal3", 38.1, 0.0, 39.1, 3.5)
+    core.place("rppd", 47.8, 4.3, rotation=90, w="0.5u", l="10u", b=0)     # Rsense
+    core.rect("Metal1", 47.93, 0.0, 48.23, 4.78)
 
-    cin = 40.1
-    half.place("rfcmim", cin, stab_y, w="10.5u", l="10.5u", wfeed="5u")     # Cin
-    half.rect("Metal5", stab + 13.1, -19.35, cin - 3.6, -13.85)
-    half.cuts("TopVia1", cin - 5.6, -18.85, cin - 3.6, -13.85)
-    half.rect("Metal5", cin + 14.1, BOTTOM, cin + 16.1, -13.85)
-    half.port("Metal5", "in" + name, cin + 14.1, BOTTOM, cin + 16.1, BOTTOM + 1.5)
+    # CB BASE FEED, ONE RSTOP HALF A SIDE
+    core.rect("Metal1", BASE_END, ROW_CB - 2.5, 40.0, ROW_CB - 2.03)
+    core.cuts("Via1", 34.6, ROW_CB - 2.5, 35.4, ROW_CB - 2.03)
+    core.rect("Metal2", 34.6, 0.0, 35.4, ROW_CB - 2.03)
+    core.place("rppd", 39.5, 9.3, w="10u", l="0.5u", b=0)          # Rstop
+    core.rect("Metal1", 48.5, 9.93, 49.5, 10.6)
+    core.cuts("Via1", 48.5, 9.93, 49.5, 10.6)
+    core.rect("Metal2", 48.5, 0.0, 49.5, 10.6)
+
+
+def reference(core):
+    core.place("npn13G2", 43.5, 0, Nx=1)                           # Qref
+
+    # SENSE NODE TO CSENSE
+    core.rect("Metal1", 44.0, -1.26, 48.23, -1.02)
+    core.stack("Metal1", "Metal3", 47.3, -3.0, 48.23, -2.4)
+    core.rect("Metal3", 47.3, DROP + LINE_SENSE[0], 48.23, -2.4)
+    core.cuts("Via3", 47.3, DROP + LINE_SENSE[0], 48.23, DROP + LINE_SENSE[1])
+
+    # COLLECTOR TO THE REF LINE
+    core.rect("Metal1", 43.0, 1.01, 44.0, 1.7)
+    core.stack("Metal1", "Metal3", 43.0, 1.2, 44.0, 1.7)
+    core.rect("Metal3", 43.0, DROP + LINE_REF[0], 44.0, 1.7)
+    core.cuts("Via3", 43.0, DROP + LINE_REF[0], 44.0, DROP + LINE_REF[1])
+
+    # EMITTER DOWN TO THE BUS
+    core.rect("Metal2", 44.425, -0.785, 46.5, 0.77)
+    core.cuts("Via2", 45.5, -0.785, 46.5, 0.77)
+    core.rect("Metal3", 45.5, DROP + BUS[0], 46.5, 0.77)
+    core.stack("Metal1", "Metal3", 45.5, DROP + BUS[0], 46.5, DROP + BUS[1])
+
+    # BASE FEEDS TO THE BIAS LINE
+    core.rect("Metal3", 38.1, DROP + LINE_BIAS[0], 39.1, 0.0)
+    core.cuts("Via3", 38.1, DROP + LINE_BIAS[0], 39.1, DROP + LINE_BIAS[1])
+
+    core.port("Metal2", "cb", 48.5, -0.5, 49.5, 0.5)
 
 
 def centre(core):
-    # BIAS DROPS THROUGH THE GAP BETWEEN THE EMITTER STRAPS
+    # BIAS DROPS
     core.stack("Metal1", "Metal4", -0.3, LINE_VCC[0], 0.3, LINE_VCC[1])
     core.rect("Metal1", -0.3, -6.2, 0.3, LINE_VCC[1])
     core.stack("Metal3", "Metal4", -1.2, LINE_REF[0], -0.6, LINE_REF[1])
@@ -164,22 +201,22 @@ def centre(core):
     core.stack("Metal2", "Metal4", 0.6, LINE_BIAS[0], 1.2, LINE_BIAS[1])
     core.rect("Metal2", 0.6, -5.6, 1.2, LINE_BIAS[1])
 
-    # QBUFFER OVER QREF
+    # QBUFFER
     core.place("npn13G2", 0, -7.4, Nx=1)                           # Qbuffer
     core.rect("Metal2", -0.5, -6.63, 0.5, -5.0)
-    core.place("npn13G2", 0, -15.0, Nx=1)                          # Qref
-    core.rect("Metal1", -0.9, -13.75, 0.9, -8.66)
-    core.rect("Metal2", -0.9, BUS[0] + 0.2, -0.1, -14.23)
-    core.cuts("Via1", -0.9, BUS[0] + 0.2, -0.1, BUS[1] - 0.2)
+    core.rect("Metal2", -0.5, -5.6, 1.2, -5.0)
+    core.rect("Metal1", -0.9, -11.2, 0.9, -8.66)
 
     # CSENSE
     core.place("cmim", -2.5, -25.5, w="5u", l="5u")
     core.rect("TopMetal1", 0.6, -21.0, 2.48, -17.5)
     core.rect("Metal5", 0.6, -19.6, 2.48, -17.6)
     core.cuts("TopVia1", 0.6, -19.6, 2.48, -17.5)
-    core.stack("Metal1", "Metal5", 1.0, -19.3, 2.1, -17.9)
-    core.rect("Metal1", 1.0, -19.3, 2.1, -16.02)
+    core.stack("Metal4", "Metal5", 1.0, -19.3, 2.1, -17.9)
+    core.rect("Metal4", 1.0, -19.3, 2.1, LINE_SENSE[1])
     core.stack("Metal2", "Metal5", -0.9, -24.0, -0.1, -22.0)
+    core.rect("Metal2", -0.9, BUS[0] + 0.2, -0.1, -22.0)
+    core.cuts("Via1", -0.9, BUS[0] + 0.2, -0.1, BUS[1] - 0.2)
 
     core.ptap(2.5, BUS[0] + 0.2)
     core.port("Metal1", "gnd", -3.0, BUS[0], -1.5, BUS[1])
@@ -241,22 +278,16 @@ def mirror_bias(core):
 
 
 def cascode_bias(core):
-    # RSTOP AT THE END OF THE CB BASE LINE
-    core.place("rppd", 45.0, 9.0, w="20u", l="0.5u", b=0)          # Rstop
-    core.rect("Metal1", LAST, ROW_CB - 2.5, 46.0, ROW_CB - 1.02)
-    core.rect("Metal1", 45.0, ROW_CB - 2.5, 46.0, 8.87)
-    core.rect("Metal1", 63.0, 9.63, 64.98, TOP - 0.2)
-    core.port("Metal1", "cb", 63.0, TOP - 1.2, 64.98, TOP - 0.2)
-
     # FOLLOWER
     core.place("npn13G2", 71.0, 8.0, Nx=6)                         # Qcasc
     core.rect("Metal2", 59.0, 7.215, 70.1, 8.77)
-    core.rect("Metal2", 65.5, 7.215, 67.5, TOP - 0.2)
-    core.port("Metal2", "vcasc", 65.5, TOP - 1.2, 67.5, TOP - 0.2)
+    core.port("Metal2", "vcasc", 59.0, 7.215, 60.0, 8.77)
 
-    # VCC LINE UP TO THE FOLLOWER
-    core.rect("Metal4", 84.0, LINE_VCC[0], 85.0, 11.6)
-    core.stack("Metal1", "Metal4", 84.0, 9.0, 85.0, 11.6)
+    # VCC UP TO THE FOLLOWER
+    # The riser is on Metal3 because it crosses the ref and bias lines.
+    core.rect("Metal3", 84.0, LINE_VCC[0], 85.0, 11.6)
+    core.cuts("Via3", 84.0, LINE_VCC[0], 85.0, LINE_VCC[1])
+    core.stack("Metal1", "Metal3", 84.0, 9.0, 85.0, 11.6)
     core.rect("Metal1", 81.0, 9.02, 84.0, 9.46)
     core.place("rppd", 86.0, 9.6, w="2u", l="1u", b=0)             # Rcasc_top
     core.rect("Metal1", 84.0, 10.73, 87.98, 11.6)
@@ -308,17 +339,26 @@ def cascode_bias(core):
 
 def main(path):
     core = Core("carrier_core")
-    for sign, name in ((-1, "p"), (1, "n")):
-        rf_side(core, sign, name)
-    centre(core)
-    mirror_bias(core)
-    cascode_bias(core)
+    with core.frame(pya.DCplxTrans()):
+        rf_side(core, "p")
+    with core.frame(pya.DCplxTrans(1, 0, True, 0, 0)):
+        rf_side(core, "n")
+    reference(core)
+    with core.frame(pya.DCplxTrans(CENTRE_X, DROP)):
+        centre(core)
+    with core.frame(pya.DCplxTrans(MIRROR_X, DROP)):
+        mirror_bias(core)
+    with core.frame(pya.DCplxTrans(CASCODE_X, DROP)):
+        cascode_bias(core)
 
-    # SUPPLY AND BIAS LINES
-    core.rect("Metal4", -147.7, LINE_VCC[0], 85.0, LINE_VCC[1])
-    core.rect("Metal4", -64.5, LINE_REF[0], -0.6, LINE_REF[1])
-    core.rect("Metal4", -110.6, LINE_BIAS[0], 1.2, LINE_BIAS[1])
-    core.rect("Metal1", -147.7, BUS[0], 139.0, BUS[1])
+    # SUPPLY, BIAS AND GROUND LINES
+    with core.frame(pya.DCplxTrans(0, DROP)):
+        core.rect("Metal4", 47.3, LINE_SENSE[0], CENTRE_X + 2.1, LINE_SENSE[1])
+        core.rect("Metal4", CASCODE_X + 84.0, LINE_VCC[0], MIRROR_X - 70.5, LINE_VCC[1])
+        core.rect("Metal4", 43.0, LINE_REF[0], MIRROR_X - 55.2, LINE_REF[1])
+        core.rect("Metal4", 38.1, LINE_BIAS[0], MIRROR_X - 110.0, LINE_BIAS[1])
+        core.rect("Metal1", -53.4, BUS[0], MIRROR_X - 55.0, BUS[1])
+        core.rect("Metal1", -45.0, BUS[1], -43.0, -21.4)
 
     core.write(path)
 

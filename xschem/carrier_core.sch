@@ -97,11 +97,13 @@ N 160 -460 320 -460 {lab=cbb}
 N 320 -460 900 -460 {lab=cbb}
 C {lab_wire.sym} 600 -460 0 0 {name=l43 sig_type=std_logic lab=cbb}
 N 900 -540 900 -520 {lab=cb}
-C {sg13g2_pr/rppd.sym} 900 -490 0 0 {name=Rstop w=20u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -490 0 0 {name=Rstop w=10u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=2}
 T {common-mode base stopper;
 the differential base current
 returns between the sides
-and never flows in it} 1020 -570 0 0 0.2 0.2 {}
+and never flows in it;
+drawn as two w = 10u halves,
+one at each side's CB group} 1020 -570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -400 0 1 {name=l6 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 -400 0 1 {name=l7 sig_type=std_logic lab=gnd}
 T {two Nx = 8,
