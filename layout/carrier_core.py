@@ -20,9 +20,9 @@ BASE_END = 34.3
 
 # Bias blocks are drawn in their own coordinates, moved down by DROP
 DROP = -8.0
-CASCODE_X = -8.0
-CENTRE_X = 135.0
-MIRROR_X = 290.0
+CASCODE_X = -18.0
+CENTRE_X = 125.0
+MIRROR_X = 280.0
 BUS = (-28.2, -26.6)           # ground bus along the bottom edge
 LINE_SENSE = (-4.3, -3.7)
 LINE_VCC = (-2.9, -2.1)
@@ -123,25 +123,27 @@ def rf_side(core, name):
 
     # BASES
     core.rect("Metal1", -0.975, ROW_CB - 2.5, BASE_END, ROW_CB - 1.02)
-    core.rect("Metal1", -8.5, ROW_CE - 2.2, BASE_END, ROW_CE - 1.02)
+    core.rect("Metal1", -0.975, ROW_CE - 2.2, BASE_END, ROW_CE - 1.02)
 
     # INPUT NETWORK
-    core.place("rfcmim", -15.5, 6.5, rotation=90, w="9.5u", l="9.5u", wfeed="5u")      # Cstab
-    core.rect("TopMetal1", -22.75, 0.9, -2.3, 2.9)
-    core.stack("Metal1", "TopMetal1", -4.3, 0.9, -2.3, 2.9)
-    core.place("rppd", -8.5, 4.0, w="4u", l="9u", b=0)             # Rstab
-    core.rect("Metal1", -8.5, 1.4, -4.5, 3.87)
-    core.rect("Metal1", -8.5, 13.13, -4.5, 14.0)
-    core.stack("Metal1", "Metal5", -8.5, 13.13, -4.5, 14.0)
-    core.rect("Metal5", -8.5, 13.13, -4.5, 21.6)
-    core.rect("Metal5", -22.75, 19.6, -4.5, 21.6)
-    core.place("rfcmim", -37.3, 14.0, rotation=180, mirror=True,
+    core.place("rfcmim", -10.0, 6.5, rotation=90, w="9.5u", l="9.5u", wfeed="5u")      # Cstab
+    core.rect("TopMetal1", -30.1, 0.9, -2.3, 2.9)
+    core.stack("Metal1", "TopMetal1", -4.0, 0.9, -2.3, 2.9)
+    core.rect("Metal1", -4.0, ROW_CE - 2.2, -0.975, ROW_CE - 1.02)
+    core.place("rppd", -30.1, 4.0, w="4u", l="9u", b=0)            # Rstab
+    core.stack("Metal1", "TopMetal1", -30.1, 0.9, -28.1, 2.9)
+    core.rect("Metal1", -30.1, 0.9, -26.1, 3.87)
+    core.rect("Metal1", -30.1, 13.13, -26.1, 14.0)
+    core.stack("Metal1", "Metal5", -30.1, 13.13, -26.1, 14.0)
+    core.rect("Metal5", -30.1, 13.13, -26.1, 21.6)
+    core.rect("Metal5", -30.1, 19.6, -12.25, 21.6)
+    core.place("rfcmim", -36.5, 11.0, rotation=180, mirror=True,
                w="10.5u", l="10.5u", wfeed="5u")                   # Cin
-    core.rect("TopMetal1", -33.7, 19.6, -17.75, 21.6)
-    core.cuts("TopVia1", -22.75, 19.6, -17.75, 21.6)
-    core.port("Metal5", "in" + name, -53.4, 16.75, -51.4, 21.75)
-    core.rect("Metal1", -32.0, 9.0, -30.0, 12.0)
-    core.rect("Metal1", -29.0, 0.0, -27.0, 1.2)
+    core.rect("TopMetal1", -32.9, 13.75, -26.1, 18.75)
+    core.cuts("TopVia1", -30.1, 14.0, -26.1, 18.75)
+    core.port("Metal5", "in" + name, -52.6, 13.75, -50.6, 18.75)
+    core.rect("Metal1", -45.0, 0.0, -43.0, 5.8)
+    core.rect("Metal1", -24.0, 0.0, -22.0, 1.2)
 
     # BASE FEED AND SENSE
     core.rect("Metal1", BASE_END, ROW_CE - 2.2, 39.1, ROW_CE - 1.53)
@@ -154,13 +156,16 @@ def rf_side(core, name):
     core.rect("Metal1", 47.93, 0.0, 48.23, 4.78)
 
     # CB BASE FEED, ONE RSTOP HALF A SIDE
-    core.rect("Metal1", BASE_END, ROW_CB - 2.5, 40.0, ROW_CB - 2.03)
-    core.cuts("Via1", 34.6, ROW_CB - 2.5, 35.4, ROW_CB - 2.03)
-    core.rect("Metal2", 34.6, 0.0, 35.4, ROW_CB - 2.03)
-    core.place("rppd", 39.5, 9.3, w="10u", l="0.5u", b=0)          # Rstop
-    core.rect("Metal1", 48.5, 9.93, 49.5, 10.6)
-    core.cuts("Via1", 48.5, 9.93, 49.5, 10.6)
-    core.rect("Metal2", 48.5, 0.0, 49.5, 10.6)
+    # The two CB base lines are tied across the centre line, so the halves are
+    # in parallel and the differential base current returns between the sides.
+    core.rect("Metal1", BASE_END, ROW_CB - 2.5, 37.47, ROW_CB - 1.02)
+    core.rect("Metal1", 34.6, 5.72, 37.47, 15.68)
+    core.cuts("Via1", 34.6, ROW_CB - 2.5, 35.4, ROW_CB - 1.02)
+    core.rect("Metal2", 34.6, 0.0, 35.4, ROW_CB - 1.02)
+    core.place("rppd", 38.1, 5.7, rotation=90, w="10u", l="0.5u", b=0)     # Rstop
+    core.rect("Metal1", 38.23, 5.72, 40.2, 15.68)
+    core.cuts("Via1", 39.4, 5.72, 40.2, 15.68)
+    core.rect("Metal2", 39.4, 0.0, 40.2, 15.68)
 
 
 def reference(core):
@@ -188,7 +193,10 @@ def reference(core):
     core.rect("Metal3", 38.1, DROP + LINE_BIAS[0], 39.1, 0.0)
     core.cuts("Via3", 38.1, DROP + LINE_BIAS[0], 39.1, DROP + LINE_BIAS[1])
 
-    core.port("Metal2", "cb", 48.5, -0.5, 49.5, 0.5)
+    # CB OVER TO THE FOLLOWER
+    core.stack("Metal2", "Metal4", 39.4, -0.8, 40.2, 0.8)
+    core.rect("Metal4", 39.4, -0.8, 48.0, 0.8)
+    core.port("Metal4", "cb", 47.0, -0.8, 48.0, 0.8)
 
 
 def centre(core):
@@ -280,8 +288,8 @@ def mirror_bias(core):
 def cascode_bias(core):
     # FOLLOWER
     core.place("npn13G2", 71.0, 8.0, Nx=6)                         # Qcasc
-    core.rect("Metal2", 59.0, 7.215, 70.1, 8.77)
-    core.port("Metal2", "vcasc", 59.0, 7.215, 60.0, 8.77)
+    core.rect("Metal2", 66.5, 7.215, 70.1, 8.77)
+    core.port("Metal2", "vcasc", 66.5, 7.215, 67.3, 8.77)
 
     # VCC UP TO THE FOLLOWER
     # The riser is on Metal3 because it crosses the ref and bias lines.
@@ -313,11 +321,11 @@ def cascode_bias(core):
     core.rect("Metal1", 88.5, BUS[1] - 0.1, 127.5, -24.13)
 
     # FOLLOWER PULL-DOWN
-    core.place("rppd", 59.0, -20.0, w="1u", l="7.5u", b=0)         # Rcasc_pull
-    core.rect("Metal1", 59.0, BUS[1] - 0.1, 60.0, -20.13)
-    core.rect("Metal1", 59.0, -12.37, 60.0, -11.6)
-    core.cuts("Via1", 59.0, -12.37, 60.0, -11.6)
-    core.rect("Metal2", 59.0, -12.37, 60.0, 8.77)
+    core.place("rppd", 65.0, -18.0, rotation=90, w="1u", l="7.5u", b=0)    # Rcasc_pull
+    core.rect("Metal1", 57.0, BUS[1] - 0.1, 57.6, -17.5)
+    core.rect("Metal1", 65.13, -17.98, 67.1, -17.02)
+    core.cuts("Via1", 66.5, -17.98, 67.1, -17.02)
+    core.rect("Metal2", 66.5, -17.98, 67.1, 7.215)
 
     # FOLLOWER BASE DIVIDER AND FILTER
     core.place("rppd", 127.0, -21.3, rotation=90, w="0.5u", l="60u", b=0)   # Rcasc_bottom
@@ -357,8 +365,9 @@ def main(path):
         core.rect("Metal4", CASCODE_X + 84.0, LINE_VCC[0], MIRROR_X - 70.5, LINE_VCC[1])
         core.rect("Metal4", 43.0, LINE_REF[0], MIRROR_X - 55.2, LINE_REF[1])
         core.rect("Metal4", 38.1, LINE_BIAS[0], MIRROR_X - 110.0, LINE_BIAS[1])
-        core.rect("Metal1", -53.4, BUS[0], MIRROR_X - 55.0, BUS[1])
-        core.rect("Metal1", -45.0, BUS[1], -43.0, -21.4)
+        core.rect("Metal1", -52.6, BUS[0], MIRROR_X - 55.0, BUS[1])
+        core.rect("Metal1", -45.0, BUS[1], -43.0, -17.5)
+        core.rect("Metal1", -24.0, BUS[1], -22.0, 7.0)
 
     core.write(path)
 
