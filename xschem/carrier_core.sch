@@ -97,11 +97,13 @@ N 160 -460 320 -460 {lab=cbb}
 N 320 -460 900 -460 {lab=cbb}
 C {lab_wire.sym} 600 -460 0 0 {name=l43 sig_type=std_logic lab=cbb}
 N 900 -540 900 -520 {lab=cb}
-C {sg13g2_pr/rppd.sym} 900 -490 0 0 {name=Rstop w=20u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -490 0 0 {name=Rstop w=10u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=2}
 T {common-mode base stopper;
 the differential base current
 returns between the sides
-and never flows in it} 1020 -570 0 0 0.2 0.2 {}
+and never flows in it;
+drawn as two w = 10u halves,
+one at each side's CB group} 1020 -570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -400 0 1 {name=l6 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 -400 0 1 {name=l7 sig_type=std_logic lab=gnd}
 T {two Nx = 8,
@@ -200,12 +202,14 @@ of the reference resistor} 2620 -580 0 0 0.2 0.2 {}
 T {rhigh share raises
 the current when hot} 2910 -480 0 0 0.2 0.2 {}
 N 2690 -380 2690 -360 {lab=ref}
-C {sg13g2_pr/cap_cmim.sym} 2690 -330 0 0 {name=Cref model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2690 -330 0 0 {name=Cref model=cap_cmim w=88.5u l=38u m=1 spiceprefix=X}
 N 2690 -300 2690 -280 {lab=gnd}
 C {lab_pin.sym} 2690 -280 0 0 {name=l45 sig_type=std_logic lab=gnd}
 T {about 5 pF, dominant pole;
 ref rises slowly at enable,
-so the CE bases never overshoot} 2420 -520 0 0 0.2 0.2 {}
+so the CE bases never overshoot;
+88.5 x 38 um, the area of 58 x 58,
+so it spans the core's height} 2420 -540 0 0 0.2 0.2 {}
 N 2800 -420 2800 -400 {lab=ref}
 N 2800 -400 2800 -380 {lab=ref}
 N 2800 -380 2800 -330 {lab=ref}
