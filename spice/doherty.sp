@@ -55,11 +55,12 @@ Xls_aux vcc feed_aux lq l=6p                 $ supply wiring estimate
 * OUTPUT COMBINER
 Xinv_p car_p node_a_p feed_car gnd inverter lfeed=240p cinv=5f
 Xinv_n car_n node_a_n feed_car gnd inverter lfeed=240p cinv=5f
-* The auxiliary feed inductance resonates the drawn core's output at 79 GHz.
-* Its wiring adds about 36 fF to each collector (aux_core extraction), so the
-* 62 pH that suited the schematic core became 40 pH.
-Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=40p deg=10
-Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=40p deg=10
+* The auxiliary feed inductance is set for the drawn core's output, whose
+* wiring adds about 31 fF to each collector (aux_core extraction of the
+* compact array). Of 37, 40 and 43 pH, 37 pH gave the highest sparam gain at
+* slow_hot and fast_cold. The schematic core had 62 pH.
+Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=37p deg=10
+Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=37p deg=10
 Xtr_p node_a_p rf_outp gnd transformer
 Xtr_n node_a_n rf_outn gnd transformer
 
