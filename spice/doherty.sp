@@ -57,10 +57,11 @@ Xinv_p car_p node_a_p feed_car gnd inverter lfeed=240p cinv=5f
 Xinv_n car_n node_a_n feed_car gnd inverter lfeed=240p cinv=5f
 * The auxiliary feed inductance is set for the drawn core's output, whose
 * wiring adds about 31 fF to each collector (aux_core extraction of the
-* compact array). Of 37, 40 and 43 pH, 37 pH gave the highest sparam gain at
-* slow_hot and fast_cold. The schematic core had 62 pH.
-Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=37p deg=10
-Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=37p deg=10
+* compact array). 40 pH is kept. 37 pH gave 0.2 dB more sparam gain at
+* slow_hot but lowered psat_dbm at slow_hot from 11.27 to 10.96 dBm, and
+* 43 pH lost 0.2 dB of gain. The schematic core had 62 pH.
+Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=40p deg=10
+Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=40p deg=10
 Xtr_p node_a_p rf_outp gnd transformer
 Xtr_n node_a_n rf_outn gnd transformer
 
