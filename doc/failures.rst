@@ -194,3 +194,43 @@ Whole IP
   too small' still printed code 0 and an error of -100%, because its measures
   kept their start values. The calibrate and midcode benches now print no
   figure and exit with an error unless the transient reached its end.
+
+Layout
+------
+
+- **Loop probes in the cores.** The 0 V and 0 A loop-gain probes sat in the
+  carrier and auxiliary schematics, and an ideal element fails LVS. The loops
+  bench now splits each follower's emitter in the netlist under test (the
+  schematic or the extracted one) and puts its probe there.
+- **Vias off the grid.** Via arrays centred at computed positions fell off the
+  5 nm grid and failed DRC. Via origins are snapped to 5 nm.
+- **Overlapping via arrays.** Two Via1 arrays on the carrier's ground bus
+  overlapped (V1.b). They became one array.
+- **Straps to a MIM plate.** The cap_rfcmim TopMetal1 and Metal5 feeds are only
+  wfeed tall, and a cap_cmim's TopMetal1 lies about 0.55 um inside its PCell
+  outline. Vias outside the feed failed DRC, and straps that met a plate
+  outside its feed or edge left base_p, base_n and two cap_cmim top plates open
+  in LVS. Every strap now overlaps the feed or plate by several um.
+- **Open ground ring.** Ccasc_direct's Metal1 ring stood 0.5 um off its ground
+  strap, so gnd was open in LVS. They were joined.
+- **Mid node split.** With one Metal2 strap per finger, the carrier's mid node
+  fell into one net per device pair. A Metal2 link joins the two groups.
+- **Carrier output wiring (first carrier layout).** Full Metal2 and Metal3
+  collector and mid sheets put 16.9 fF on each carrier output. At slow_hot the
+  power bench gave Psat 10.17 dBm and zcar_ratio 0.882 against 13.49 and 0.764
+  on the schematic (signoff sim power, extracted carrier). One via a finger on
+  the collector bars and one 1 um mid strap a finger brought the output to
+  10.5 fF (12.05 dBm, zcar_ratio 0.817), and most of the rest is the npn13G2
+  cell's own metal. The carrier inverter's feed inductors went from 240 to
+  170 pH to resonate the drawn output (190 pH left zcar_ratio at 0.787 and
+  150 pH cost gain).
+- **Auxiliary CB devices spread along the row.** One CB device under each eight
+  units put 62 fF on each auxiliary output through a 400 um TopMetal2 bar, and
+  the gain fell to 1.42 dB at slow_hot (signoff sim sparam, extracted
+  auxiliary). The CB group was gathered next to the output port.
+- **Auxiliary feed detuned.** The 62 pH auxiliary feed resonated about 65 fF,
+  and the drawn output wiring (30 to 37 fF more) detuned it: 2.70 dB at
+  slow_hot. The feed became 40 pH.
+- **Auxiliary cascode-base rail.** With the CB group at the far end of the row
+  the rail from the stopper was 470 um of 0.58 um Metal1. The CB group moved
+  next to the stopper and follower and the rail widened to 1.58 um.

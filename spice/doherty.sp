@@ -17,10 +17,12 @@ Xwil_p split_p car_in_p aux_split_p gnd wilkinson
 Xwil_n split_n car_in_n aux_split_n gnd wilkinson
 
 * CARRIER INPUT
-Xmatch_car_p car_in_p car_wire_p gnd inmatch ls=60p cp=91f
-Xmatch_car_n car_in_n car_wire_n gnd inmatch ls=60p cp=91f
-Xlb_car_p car_wire_p car_base_p lq l=20p     $ base wiring estimate
-Xlb_car_n car_wire_n car_base_n lq l=20p     $ base wiring estimate
+* The match's series inductor gives up what the drawn base run adds, so the
+* series total stays 80 pH.
+Xmatch_car_p car_in_p car_wire_p gnd inmatch ls=56p cp=91f
+Xmatch_car_n car_in_n car_wire_n gnd inmatch ls=56p cp=91f
+Xlb_car_p car_wire_p car_base_p lq l=24p     $ base run, drawn carrier (below)
+Xlb_car_n car_wire_n car_base_n lq l=24p     $ base run, drawn carrier (below)
 
 * AUXILIARY INPUT
 * The 60 degree offset was set by sweeping it at full drive for the lowest
@@ -35,15 +37,29 @@ Xlb_aux_n aux_wire_n aux_base_n lq l=20p     $ base wiring estimate
 * CORES
 Xcar car_base_p car_base_n car_p car_n vcc car_ve_p car_ve_n gnd en car_cb car_vcasc carrier_core
 Xaux aux_base_p aux_base_n aux_p aux_n vbias vcc aux_ve_p aux_ve_n gnd aux_cb aux_vcasc aux_core
-* The p and n groups of each core face each other across one emitter bar, so a
-* side reaches the differential ground through about 4 um of wide strap.
-Xle_car_p car_ve_p car_ve lq l=1p             $ emitter wiring estimate, side p
-Xle_car_n car_ve_n car_ve lq l=1p             $ emitter wiring estimate, side n
-Xle_car car_ve gnd lq l=8p                   $ shared emitter return estimate
+
+* WIRING INDUCTANCE
+* Extraction gives capacitance only, so each run's inductance is an estimate
+* from the drawn floorplan: a straight bar of length l and width w (um) has
+* 0.2 l (ln(2 l / w) + 0.5 + w / 3 l) pH, a run fed along its length counts
+* with its near end plus a third of the rest, and parallel runs divide.
+* Carrier base run: 3.8 um TopMetal1 (5 um wide), 4.4 um Metal5 (4 um) and
+* 8 um Metal5 (2 um) between Cin and Cstab, 11.6 um TopMetal1 (2 um) and the
+* 1.18 um Metal1 base bus, 3.2 to 36.4 um to its fingers: 24 pH.
+* Carrier emitters: 2.6 um from the fingers to the gap between ve_p and ve_n,
+* across a Metal3 plate 35 um wide: 1.5 pH a side. The level above joins the
+* two plates along the whole gap, and its return to ground is estimated.
+* Carrier cascode base: the follower's 8.7 um emitter bar (Metal2, 1.55 um),
+* 1.4 um from vcasc to cb, 7.7 um Metal4 (1.6 um) and 10.7 um Metal2 (0.8 um)
+* to the stoppers, then each side's 1.48 um Metal1 base line, 4.2 to 37.5 um
+* to its fingers, the two sides in parallel: 24 pH.
+Xle_car_p car_ve_p car_ve lq l=1.5p           $ emitter run, drawn carrier
+Xle_car_n car_ve_n car_ve lq l=1.5p           $ emitter run, drawn carrier
+Xle_car car_ve gnd lq l=8p                   $ return to ground, level above, estimate
 Xle_aux_p aux_ve_p aux_ve lq l=1p             $ emitter wiring estimate, side p
 Xle_aux_n aux_ve_n aux_ve lq l=1p             $ emitter wiring estimate, side n
-Xle_aux aux_ve gnd lq l=8p                   $ shared emitter return estimate
-Xlcb_car car_vcasc car_cb lq l=10p           $ cascode-base wiring estimate
+Xle_aux aux_ve gnd lq l=8p                   $ return to ground, level above, estimate
+Xlcb_car car_vcasc car_cb lq l=24p           $ cascode-base run, drawn carrier
 Xlcb_aux aux_vcasc aux_cb lq l=10p           $ cascode-base wiring estimate
 
 * SUPPLY FEED
