@@ -47,12 +47,16 @@ or bias stays a stated estimate in spice/doherty.sp beside the element:
 | replica | vbias sense ref iref vdd gnd |
 | comparator | inp inn clk out vdd gnd |
 
-- ve_p, ve_n: each side's CE emitters, with 1 pH of per-side wiring and an
-  8 pH shared return (the p and n groups face each other across one emitter
-  bar).
-- cb: the CB bases of both sides, reached inside the core through one common
+- ve_p, ve_n: each side's CE emitter plate. In both drawn cores the p and n
+  groups face each other across the horizontal centre line, and the two
+  plates end at a 2 um gap that the level above bridges along its length.
+- cb: the CB bases of both sides, reached inside the core through a common
   rppd stopper that damps the common mode only; vcasc: the cascode-base
-  follower and its bypass; 10 pH of wiring between them.
+  follower and its bypass.
+
+Extraction gives capacitance only, so the inductance of each emitter, base
+and cascode-base run is stated in spice/doherty.sp beside its element, from
+the run's length and width in the drawn floorplan.
 - en (carrier): the carrier's base loop is off while en is low.
 
 ## Results
@@ -158,9 +162,12 @@ the error against it.
   emitter wiring, which exceeds the sum of the CE collector currents by the
   base current (about 0.3%).
 - Bias loop margins come from Tian's double injection at a probe in each loop
-  (a 0 V source and a 0 A source, ignored by LVS). A follower's feedback stays
-  inside its device, so its loop gain is taken as the load impedance over the
-  emitter impedance.
+  (a 0 V source and a 0 A source). The cores hold no ideal element, so the
+  loops bench splits each follower's emitter from the net it drives in the
+  netlist under test, schematic or extracted, and puts the probe there; the
+  DAC keeps its probe in its schematic. A follower's feedback stays inside its
+  device, so its loop gain is taken as the load impedance over the emitter
+  impedance.
 - The RF benches take the calibrated code from a six-step .op search on the
   transistor DAC and replica inside the same ngspice run, so a mismatch
   sample keeps its draw. Their operating points run with self-heating off
@@ -195,14 +202,19 @@ The project needs the following on the machine:
 | Icarus Verilog | the calibration logic inside ngspice |
 | IHP SG13G2 kit under $PDK_ROOT | devices, models and standard cells |
 | Python 3 with numpy and pytest | measurement package and its tests |
+| KLayout's Python module (klayout) | the layout scripts, with the kit's PCells, and the layout pictures |
+| Magic and Netgen | used by `signoff` for LVS and extraction of the drawn cores |
 
 ## Use
 
-Two commands do all the set-up and work:
+These commands do the set-up and work:
 
 - `make sim` builds the netlists and the logic, calibrates the whole IP from
   enable at the typical corner, then runs the 79 GHz power stair and prints
   its figures (about 3 and 5 CPU minutes).
+- `make layout` draws the two cores into build/layout/CELL.gds (never
+  committed); `make plots` writes their pictures doc/carrier_core.png and
+  doc/aux_core.png from that GDS.
 - `make check` runs the tests: pytest on the measurement package, the
   sequence runs, and `signoff run` on every configuration in signoff/
   (molvane, carrier_core and aux_core). CI calls `.ci/run`, which installs
@@ -227,6 +239,7 @@ given on the pending list.
 
 | folder | contents |
 |---|---|
+| layout/ | one KLayout script a drawn core (carrier_core.py, aux_core.py) and kit.py, which loads the kit's PCells |
 | xschem/ | leaf cells drawn by hand: carrier_core, aux_core (unit aux_unit), bias_dac (units dac_switch_p and dac_switch_n), replica (unit replica_unit), comparator |
 | spice/ | hand-written levels: passives.sp, doherty.sp, molvane.sp |
 | rtl/ | cal_search.sv, the binary search |
@@ -236,7 +249,7 @@ given on the pending list.
 | signoff/ | sign-off configurations (molvane, carrier_core, aux_core), locked limits copies, pending list |
 | corners/ | the crossed-corner configuration that `make corners` runs |
 | runs/ | committed records of the long runs: `make hold` and `make corners` |
-| doc/ | design review, design failures and crossed corners |
+| doc/ | design review, design failures, crossed corners, and the layout pictures with plot_layout.py, which writes them |
 
 ## Open items
 
