@@ -234,3 +234,25 @@ Layout
 - **Auxiliary cascode-base rail.** With the CB group at the far end of the row
   the rail from the stopper was 470 um of 0.58 um Metal1. The CB group moved
   next to the stopper and follower and the rail widened to 1.58 um.
+- **Carrier sides side by side.** The first carrier layout put side p left and
+  side n right of a vertical centre line, with each side's emitters strapped
+  sideways to its ve pin: 21 um to the emitter centroid and 38 um to the
+  farthest emitter on a 3.4 um strap, about 12 pH, or 6 ohm at 79 GHz in each
+  side's emitter against a CE group gm near 0.4 S. The carrier was redrawn
+  about a horizontal centre line with the two sides facing each other, each
+  side's emitters 2.6 um from the gap on a 35 um plate (about 1.5 pH).
+- **Auxiliary as one long row.** One row of 24 units a side was 443 um long,
+  near a quarter wave at 79 GHz on chip, so the far units were driven and
+  collected late in a way that a capacitance-only extraction cannot show. A
+  compact array of four rows of six followed, but it put the units 24 to
+  210 um from the ve pin through column strips and a 7.5 um bar (about
+  39 pH a side) and fed the inputs through a 44.5 um spine (about 38 pH).
+  The transistors then went into two rows of 12 a side right at the centre
+  line under a ve plate that ends at the gap, with the input capacitors
+  outward.
+- **Long carrier cascode-base run.** With the follower at the end of the CB
+  groups and each side's CB base line fed from its end, the run from vcasc to
+  the CB bases came to about 24 pH. The power bench at slow_hot then ran about
+  five times slower per time point and passed its 30-minute limit, while the
+  same run with 10 pH kept its usual pace (signoff sim power, scratch copies
+  of this revision).
