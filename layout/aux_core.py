@@ -3,23 +3,22 @@ import sys
 
 from kit import LAYERS, Sheet, pya
 
-# GRID (um)
-PITCH = 28.5            # column pitch
-ROWS = 4
-COLUMNS = 6
-ROW_PITCH = 19.0
-BUS_GAP = 2.5           # extra space for the input bus between rows 1 and 2
-Y0 = 28.0               # first row of CE emitters
-Y_CB = 10.5             # CB emitters
-X_CB = 64.0             # first CB device
-CB_DEVICES = 3
-CB_PITCH = 21.0
-CAP_X, CAP_Y = 10.93, -0.9      # input capacitor origin in the unit
-INPUT_X = CAP_X + 9.0           # input line over the capacitor's guard ring
-X_LEFT = -16.0
-X_DUMMY = COLUMNS * PITCH + 1.0
-X_GND = X_DUMMY + 4.5
-X_FOLLOWER = 158.0
+# GRID (um), side p above the centre line y = 0
+PITCH = 9.3             # transistor pitch, two per capacitor column
+COLUMNS = 12
+Y_ROWS = (4.9, 12.4)    # emitters of the two CE rows, nearest first
+GAP = 1.0               # half the gap between ve_p and ve_n
+BASE_OFFSET = 2.3       # base riser beside its transistor (row 1 right, row 2 left)
+Y_RFEED = 17.5
+Y_VBIAS = 24.5
+CAP_PITCH = 18.6
+CAP_COLUMNS = 6
+CAP_ROWS = 4
+Y_CAP = 31.5            # first capacitor row origin
+X_CB = 122.0
+Y_CB = (6.0, 13.5, 21.0)
+X_FOLLOWER = 122.0
+RAIL = 24.0             # cbb join at the stopper spans -RAIL..RAIL
 GRID = 0.005
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -70,111 +69,120 @@ def stack(cell, bottom, top, x1, y1, x2, y2):
         cuts(cell, cut, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
-def row_y(row):
-    return Y0 + row * ROW_PITCH + (BUS_GAP if row >= ROWS // 2 else 0.0)
+def column_x(column):
+    return column * PITCH
 
 
-Y_TOP = row_y(ROWS - 1)
-Y_BUS = row_y(ROWS // 2 - 1) + CAP_Y + 12.63 + 0.3
-X_SPINE = (ROWS // 2 + 1) * PITCH + 6.5
-CAP_RIGHT = CAP_X + 12.63
+def cap_y(row):
+    return Y_CAP + row * CAP_PITCH
 
 
-# UNIT
-# Origin at the emitter. The transistor is mirrored so that its collector
-# faces down to the mid line; the input capacitor sits to its right with its
-# top plate (the base) feed facing the transistor.
-unit = layout.create_cell("aux_unit")
-device(unit, "npn13G2", 0, 0, mirror=True, Nx=1)
+Y_TOP = cap_y(CAP_ROWS - 1) + 12.63
+X_RIGHT = column_x(COLUMNS - 1)
+X_DUMMIES = (-PITCH, column_x(COLUMNS))
+Y_BUS = cap_y(CAP_ROWS // 2) - 6.5
+X_SPINE = (CAP_COLUMNS // 2 - 1) * CAP_PITCH + 8.3, (CAP_COLUMNS // 2) * CAP_PITCH - 1.0
 
-# collector to the mid line
-rect(unit, "Metal1", -2.9, -1.6, 0.925, -1.01)
-stack(unit, "Metal1", "Metal4", -2.9, -1.6, -1.9, -0.6)
-
-# emitter up to the ve strip
-stack(unit, "Metal2", "Metal3", -0.925, -0.77, 0.925, 0.785)
-stack(unit, "Metal3", "TopMetal2", -1.0, -1.2, 1.0, 1.2)
-
-# base, feed and capacitor
-rect(unit, "Metal1", -0.975, 1.02, 4.7, 1.6)
-stack(unit, "Metal1", "TopMetal1", 2.7, 1.6, 4.7, 3.6)
-rect(unit, "TopMetal1", 2.7, 1.6, CAP_X - 5.5, 3.6)
-rect(unit, "Metal1", -0.23, 1.02, 0.23, 4.97)
-device(unit, "rppd", -0.25, 5.1, w="0.5u", l="5u", b=0)
-rect(unit, "Metal1", -4.6, 10.23, 0.23, 10.53)
-stack(unit, "Metal1", "Metal2", -4.6, 10.0, -3.8, 10.8)
-device(unit, "rfcmim", CAP_X, CAP_Y, w="7u", l="7u", wfeed="2u")
-
-# DUMMY
-# An npn13G2 with all terminals on gnd, dropped by LVS, keeps the row ends alike.
-dummy = layout.create_cell("aux_dummy")
-device(dummy, "npn13G2", 0, 0, mirror=True, Nx=1)
-rect(dummy, "Metal1", -0.975, -1.25, 0.975, 1.26)
-rect(dummy, "Metal1", -0.3, -5.5, 0.3, -1.25)
-
-# SIDE
 side = layout.create_cell("aux_side")
-for row in range(ROWS):
-    y = row_y(row)
+
+# CE ROWS
+# Every transistor is mirrored so that its collector faces the centre line
+# and its base faces the capacitors. The emitters go straight up to the ve
+# plate over both rows.
+for row, y in enumerate(Y_ROWS):
+    riser = BASE_OFFSET if row == 0 else -BASE_OFFSET
     for column in range(COLUMNS):
-        side.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(column * PITCH, y)))
-    for x in (-10.0, X_DUMMY):
-        side.insert(pya.DCellInstArray(dummy.cell_index(), pya.DTrans(x, y)))
-    rect(side, "Metal1", -10.3, y - 5.5, 5.6, y - 4.7)
-    rect(side, "Metal1", (COLUMNS - 1) * PITCH + CAP_RIGHT - 0.3, y - 5.5, X_GND + 1.5, y - 4.7)
+        x = column_x(column)
+        device(side, "npn13G2", x, y, mirror=True, Nx=1)
+        stack(side, "Metal2", "Metal3", x - 0.925, y - 0.77, x + 0.925, y + 0.785)
+        stack(side, "Metal3", "TopMetal2", x - 1.0, y - 1.2, x + 1.0, y + 1.2)
 
-# column lines: mid, vbias, input, guard ring bridge and ve strip
-for column in range(COLUMNS):
-    x = column * PITCH
-    rect(side, "Metal4", x - 2.9, Y_CB + 4.5, x - 1.9, Y_TOP - 0.6)
-    stack(side, "Metal3", "Metal4", x - 2.9, Y_CB + 4.5, x - 1.9, Y_CB + 7.5)
-    rect(side, "Metal2", x - 4.6, Y0 + 10.0, x - 3.8, Y_TOP + 14.0)
-    rect(side, "Metal5", x + INPUT_X, Y0 + CAP_Y + 2.5, x + INPUT_X + 1.0, Y_TOP + CAP_Y + 4.5)
-    rect(side, "Metal1", x + CAP_X + 1.0, Y0 + CAP_Y - 5.0, x + CAP_X + 6.0, Y_TOP + CAP_Y + 12.0)
-    rect(side, "TopMetal2", x - 1.5, Y0 - 9.5, x + 3.5, Y_TOP + 2.0)
+        # collector down to the mid strap
+        rect(side, "Metal1", x - 0.3, y - 2.9, x + 0.3, y - 1.01)
+        stack(side, "Metal1", "Metal2", x - 0.3, y - 2.9, x + 0.3, y - 2.3)
 
-# gnd and vbias along the top, gnd down the right end to the follower block
-rect(side, "Metal1", -14.0, Y_TOP + 11.2, X_GND + 1.5, Y_TOP + 12.7)
-rect(side, "Metal1", X_GND, Y0 - 5.5, X_GND + 1.5, Y_TOP + 12.7)
-rect(side, "Metal1", X_GND, 31.9, X_FOLLOWER + 31.0, 34.5)
-rect(side, "Metal2", -4.6, Y_TOP + 13.0, X_FOLLOWER + 24.0, Y_TOP + 14.0)
-rect(side, "Metal2", X_FOLLOWER + 23.0, 30.0, X_FOLLOWER + 24.0, Y_TOP + 14.0)
+        # base over to its riser
+        rect(side, "Metal1", x - 0.975, y + 1.02, x + riser, y + 1.26)
+        stack(side, "Metal1", "Metal3", x + riser - 0.3, y + 0.9, x + riser + 0.3, y + 1.5)
+
+    # mid strap to the CB group
+    rect(side, "Metal2", -0.3, y - 2.9, X_CB - 3.0, y - 2.3)
+    stack(side, "Metal2", "Metal3", X_CB - 4.0, y - 2.9, X_CB - 3.0, y - 2.3)
+
+    # dummies
+    # Each is shorted to its own substrate tap. Like the capacitor guard rings,
+    # it reaches gnd through the substrate, which the follower block taps.
+    for x in X_DUMMIES:
+        device(side, "npn13G2", x, y, mirror=True, Nx=1)
+        rect(side, "Metal1", x - 0.975, y - 1.25, x + 0.975, y + 1.26)
+        tap = x - 5.0 if x < 0 else x + 4.0
+        device(side, "ptap1", tap, y - 0.5, w="1u", l="1u")
+        rect(side, "Metal1", min(x, tap + 0.5), y - 0.3, max(x, tap + 0.5), y + 0.3)
+
+# ve plate
+rect(side, "TopMetal2", -3.0, GAP, X_RIGHT + 3.0, Y_ROWS[1] + 2.5)
+
+# INPUT CAPACITORS AND FEED RESISTORS
+# Four capacitors a column serve the four transistors under it, from the
+# bottom: the left transistor of the far row, then of the near row, then the
+# right transistor of each. Each base rises on Metal3 and turns on Metal4 to
+# the top-plate feed.
+for cap_column in range(CAP_COLUMNS):
+    xc = cap_column * CAP_PITCH
+    risers = [
+        (xc - BASE_OFFSET, Y_ROWS[1]),
+        (xc + BASE_OFFSET, Y_ROWS[0]),
+        (xc + PITCH - BASE_OFFSET, Y_ROWS[1]),
+        (xc + PITCH + BASE_OFFSET, Y_ROWS[0]),
+    ]
+    for cap_row, (xr, y) in enumerate(risers):
+        yc = cap_y(cap_row)
+        device(side, "rfcmim", xc, yc, w="7u", l="7u", wfeed="2u")
+        rect(side, "Metal3", xr - 0.25, y + 0.9, xr + 0.25, yc + 4.0)
+        stack(side, "Metal3", "Metal4", xr - 0.25, yc + 3.0, xr + 0.25, yc + 4.0)
+        rect(side, "Metal4", xc - 4.1, yc + 3.0, xr + 0.25, yc + 4.0)
+        stack(side, "Metal3", "TopMetal1", xc - 4.1, yc + 2.5, xc - 2.8, yc + 4.5)
+
+        # bottom plate to the input finger
+        stack(side, "Metal5", "TopMetal2", xc + 8.5, yc + 2.5, xc + 10.5, yc + 4.5)
+
+        # feed resistor from the riser to vbias
+        device(side, "rppd", xr + 0.6, Y_RFEED, w="0.5u", l="5u", b=0)
+        rect(side, "Metal1", xr - 0.3, Y_RFEED - 0.6, xr + 1.08, Y_RFEED - 0.13)
+        stack(side, "Metal1", "Metal3", xr - 0.3, Y_RFEED - 0.6, xr + 0.3, Y_RFEED)
+        rect(side, "Metal1", xr + 0.55, Y_RFEED + 5.13, xr + 1.15, Y_VBIAS + 0.8)
+        stack(side, "Metal1", "Metal2", xr + 0.55, Y_VBIAS, xr + 1.15, Y_VBIAS + 0.8)
+
+    rect(side, "TopMetal2", xc + 8.3, cap_y(0) + 2.5, xc + 10.7, cap_y(CAP_ROWS - 1) + 4.5)
+
+# vbias line to the follower block
+rect(side, "Metal2", -3.0, Y_VBIAS, X_FOLLOWER + 24.0, Y_VBIAS + 0.8)
 
 # input bus and spine
-# The spine comes down on TopMetal2 from the port to the middle of the bus,
-# so that every column line is fed from the centre of the array.
-rect(side, "Metal5", INPUT_X, Y_BUS, (COLUMNS - 1) * PITCH + INPUT_X + 1.0, Y_BUS + 2.7)
-stack(side, "Metal5", "TopMetal2", X_SPINE, Y_BUS, X_SPINE + 2.0, Y_BUS + 2.7)
-rect(side, "TopMetal2", X_SPINE, Y_BUS, X_SPINE + 2.0, Y_TOP + 16.0)
+# The spine comes down from the port to the middle of the capacitor block
+# and the bus joins the column fingers across the ring band there.
+rect(side, "TopMetal2", 8.3, Y_BUS, (CAP_COLUMNS - 1) * CAP_PITCH + 10.7, Y_BUS + 4.0)
+rect(side, "TopMetal2", X_SPINE[0], Y_BUS, X_SPINE[1], Y_TOP)
 
-# mid bar and ve bar
-# The ve bar is widened down to 6 um above the output bar to shorten the
-# emitter return of the far columns.
-rect(side, "Metal3", -2.9, Y_CB + 4.5, (COLUMNS - 1) * PITCH - 1.9, Y_CB + 7.5)
-rect(side, "TopMetal2", -1.5, Y_CB + 3.5, (COLUMNS - 1) * PITCH + 3.5, Y0 - 6.5)
-
-# CB group
-# The three devices sit under the middle of the array, collectors towards the
-# centre line, and the output bar runs from them to the left edge. The
-# collector strap runs the full device length with three taps to keep the
-# current density down, but is kept low because it sets most of the output
-# capacitance.
-for k in range(CB_DEVICES):
-    x = X_CB + k * CB_PITCH
-    device(side, "npn13G2", x, Y_CB, mirror=True, Nx=8)
-    rect(side, "Metal1", x - 0.925, Y_CB - 2.8, x + 13.875, Y_CB - 1.02)
+# CB GROUP
+# Stacked at the row end nearest the follower. Emitters join the mid riser on
+# the left, bases the cbb riser beside it, and the collector straps go up to
+# TopMetal2 and join on the right.
+for y in Y_CB:
+    device(side, "npn13G2", X_CB, y, mirror=True, Nx=8)
+    rect(side, "Metal2", X_CB - 4.0, y - 0.785, X_CB - 0.925, y + 0.77)
+    stack(side, "Metal2", "Metal3", X_CB - 4.0, y - 0.785, X_CB - 3.0, y + 0.77)
+    rect(side, "Metal1", X_CB - 2.2, y + 1.02, X_CB - 0.975, y + 1.26)
+    rect(side, "Metal1", X_CB - 0.925, y - 2.4, X_CB + 13.875, y - 1.01)
     for tap in (0.5, 6.475, 12.45):
-        stack(side, "Metal1", "TopMetal2", x + tap - 1.0, Y_CB - 4.8, x + tap + 1.0, Y_CB - 2.8)
-    stack(side, "Metal2", "Metal3", x - 0.925, Y_CB - 0.77, x + 13.875, Y_CB + 0.785)
-    rect(side, "Metal3", x - 0.925, Y_CB - 0.77, x + 13.875, Y_CB + 4.5)
-rect(side, "TopMetal2", X_LEFT + 3.0, Y_CB - 4.8, x + 12.975, Y_CB - 2.8)
+        stack(side, "Metal1", "TopMetal2", X_CB + tap - 1.0, y - 4.4, X_CB + tap + 1.0, y - 2.4)
+    rect(side, "TopMetal2", X_CB - 0.5, y - 4.4, X_CB + 13.875, y - 2.4)
+rect(side, "Metal3", X_CB - 4.0, Y_ROWS[0] - 2.9, X_CB - 3.0, Y_CB[-1] + 0.77)
+rect(side, "TopMetal2", X_CB + 11.0, Y_CB[0] - 4.4, X_CB + 13.875, Y_CB[-1] - 2.4)
 
-# cbb rail along the CB bases to the stopper
-rect(side, "Metal1", X_CB - 0.975, Y_CB + 1.02, X_FOLLOWER + 25.87, Y_CB + 2.6)
-
-# ve tongue towards the centre line
-X_TONGUE = X_CB + 2 * CB_PITCH + 21.0
-rect(side, "TopMetal2", X_TONGUE, 1.0, X_TONGUE + 39.0, Y0 - 6.5)
+# cbb riser and rail to the stopper
+rect(side, "Metal1", X_CB - 2.2, Y_CB[0] + 1.02, X_CB - 1.5, Y_CB[-1] + 2.7)
+rect(side, "Metal1", X_CB - 2.2, Y_CB[-1] + 2.0, X_FOLLOWER + 25.87, Y_CB[-1] + 2.7)
 
 # TOP: SIDE P AND ITS MIRROR
 top = sheet.top
@@ -191,7 +199,7 @@ rect(follower, "Metal2", -24.0, -31.0, -23.0, 31.0)
 
 # cascode base stopper between both cbb rails and cb
 device(follower, "rppd", -26.0, -10.0, rotation=90, w="20u", l="0.5u", b=0)
-rect(follower, "Metal1", -25.87, -Y_CB - 2.6, -25.4, Y_CB + 2.6)
+rect(follower, "Metal1", -25.87, -RAIL, -25.4, RAIL)
 rect(follower, "Metal1", -30.5, -1.0, -26.63, 1.0)
 rect(follower, "Metal1", -26.93, -9.98, -26.63, 9.98)
 
@@ -271,13 +279,13 @@ def mirrored(name, layer, x1, y1, x2, y2):
 
 
 # PORTS
-Y_IN = Y_TOP + 16.0
-sheet.port("TopMetal2", "inp", X_SPINE, Y_IN - 2.0, X_SPINE + 2.0, Y_IN)
-sheet.port("TopMetal2", "inn", X_SPINE, -Y_IN, X_SPINE + 2.0, -Y_IN + 2.0)
-sheet.port("TopMetal2", "outp", X_LEFT, Y_CB - 4.8, X_LEFT + 3.0, Y_CB - 2.8)
-sheet.port("TopMetal2", "outn", X_LEFT, -Y_CB + 2.8, X_LEFT + 3.0, -Y_CB + 4.8)
-sheet.port("TopMetal2", "ve_p", X_TONGUE, 1.0, X_TONGUE + 39.0, 4.0)
-sheet.port("TopMetal2", "ve_n", X_TONGUE, -4.0, X_TONGUE + 39.0, -1.0)
+sheet.port("TopMetal2", "inp", X_SPINE[0], Y_TOP - 2.0, X_SPINE[1], Y_TOP)
+sheet.port("TopMetal2", "inn", X_SPINE[0], -Y_TOP, X_SPINE[1], -Y_TOP + 2.0)
+Y_OUT = Y_CB[-1] - 4.4, Y_CB[-1] - 2.4
+sheet.port("TopMetal2", "outp", X_CB + 13.875, Y_OUT[0], X_CB + 16.875, Y_OUT[1])
+sheet.port("TopMetal2", "outn", X_CB + 13.875, -Y_OUT[1], X_CB + 16.875, -Y_OUT[0])
+sheet.port("TopMetal2", "ve_p", -3.0, GAP, X_RIGHT + 3.0, GAP + 2.0)
+sheet.port("TopMetal2", "ve_n", -3.0, -GAP - 2.0, X_RIGHT + 3.0, -GAP)
 mirrored("vbias", "TopMetal1", -101.0, -36.0, -92.0, -34.0)
 mirrored("vcc", "Metal1", -96.0, 6.5, -92.0, 8.0)
 mirrored("vcasc", "Metal3", -45.925, 1.5, -43.9, 3.5)

@@ -59,10 +59,12 @@ Xls_aux vcc feed_aux lq l=6p                 $ supply wiring estimate
 * (power bench, extracted carrier). The auxiliary's 31 fF a side moved its
 * feed from 62 to 40 pH; 37 pH gave 0.2 dB more gain at slow_hot but Psat fell
 * from 11.27 to 10.96 dBm, and 43 pH lost 0.2 dB of gain (extracted auxiliary).
+* The auxiliary redrawn with its CB group beside the rows has 22 fF a side, so
+* the feed is scaled to 44 pH to keep the same resonance.
 Xinv_p car_p node_a_p feed_car gnd inverter lfeed=170p cinv=5f
 Xinv_n car_n node_a_n feed_car gnd inverter lfeed=170p cinv=5f
-Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=40p deg=10
-Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=40p deg=10
+Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=44p deg=10
+Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=44p deg=10
 Xtr_p node_a_p rf_outp gnd transformer
 Xtr_n node_a_n rf_outn gnd transformer
 
