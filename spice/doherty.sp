@@ -69,18 +69,15 @@ Xls_car vcc feed_car lq l=6p                 $ supply wiring estimate
 Xls_aux vcc feed_aux lq l=6p                 $ supply wiring estimate
 
 * OUTPUT COMBINER
-* Both feed inductances resonate the drawn cores' output wiring from
-* extraction. The carrier's 10.5 fF a side with 240 pH cost 1.4 dB of Psat and
-* raised zcar_ratio to 0.817 at slow_hot, and 170 pH gave 13.2 dBm and 0.759
-* (power bench, extracted carrier). The auxiliary's 31 fF a side moved its
-* feed from 62 to 40 pH; 37 pH gave 0.2 dB more gain at slow_hot but Psat fell
-* from 11.27 to 10.96 dBm, and 43 pH lost 0.2 dB of gain (extracted auxiliary).
-* The auxiliary redrawn with its CB group beside the rows has 22 fF a side, so
-* the feed is scaled to 44 pH to keep the same resonance.
+* The carrier feed inductors also resonate the drawn carrier's output wiring,
+* 10.5 fF a side from extraction. With 240 pH that wiring cost 1.4 dB of Psat
+* and raised zcar_ratio to 0.817 at slow_hot, and 170 pH gives 13.2 dBm and
+* 0.759 (power bench, extracted carrier). The auxiliary is not put back yet,
+* so its feed still resonates the schematic core.
 Xinv_p car_p node_a_p feed_car gnd inverter lfeed=170p cinv=5f
 Xinv_n car_n node_a_n feed_car gnd inverter lfeed=170p cinv=5f
-Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=44p deg=10
-Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=44p deg=10
+Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=62p deg=10
+Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=62p deg=10
 Xtr_p node_a_p rf_outp gnd transformer
 Xtr_n node_a_n rf_outn gnd transformer
 
