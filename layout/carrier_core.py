@@ -14,6 +14,7 @@ PITCH = 20.3                   # between the two devices of a group
 SPAN = (-0.925, PITCH + 13.875)  # emitter bars of a group
 ROW_CE = 3.6
 ROW_CB = 11.2
+CB_LINE = 5.3                  # lower edge of the CB base line
 TOP = 15.6
 GAP = 1.0                      # half the gap between ve_p and ve_n
 BASE_END = 34.3
@@ -122,7 +123,7 @@ def rf_side(core, name):
     core.port("Metal3", "out" + name, SPAN[0], TOP - 1.0, SPAN[1], TOP)
 
     # BASES
-    core.rect("Metal1", -0.975, ROW_CB - 2.5, BASE_END, ROW_CB - 1.02)
+    core.rect("Metal1", -0.975, CB_LINE, BASE_END, ROW_CB - 1.02)
     core.rect("Metal1", -0.975, ROW_CE - 2.2, BASE_END, ROW_CE - 1.02)
 
     # INPUT NETWORK
@@ -158,14 +159,19 @@ def rf_side(core, name):
     # CB BASE FEED, ONE RSTOP HALF A SIDE
     # The two CB base lines are tied across the centre line, so the halves are
     # in parallel and the differential base current returns between the sides.
-    core.rect("Metal1", BASE_END, ROW_CB - 2.5, 37.47, ROW_CB - 1.02)
+    core.rect("Metal1", BASE_END, CB_LINE, 37.47, ROW_CB - 1.02)
     core.rect("Metal1", 34.6, 5.72, 37.47, 15.68)
     core.cuts("Via1", 34.6, ROW_CB - 2.5, 35.4, ROW_CB - 1.02)
     core.rect("Metal2", 34.6, 0.0, 35.4, ROW_CB - 1.02)
     core.place("rppd", 38.1, 5.7, rotation=90, w="10u", l="0.5u", b=0)     # Rstop
     core.rect("Metal1", 38.23, 5.72, 40.2, 15.68)
     core.cuts("Via1", 39.4, 5.72, 40.2, 15.68)
-    core.rect("Metal2", 39.4, 0.0, 40.2, 15.68)
+    core.stack("Metal2", "Metal3", 39.4, 5.72, 40.2, 15.68)
+
+    # The stack to the cb plate steps over the place where side n's bias line
+    # passes under the Rstop half.
+    core.stack("Metal3", "Metal5", 39.4, 5.72, 40.2, 7.0)
+    core.stack("Metal3", "Metal5", 39.4, 8.4, 40.2, 15.68)
 
 
 def reference(core):
@@ -193,10 +199,11 @@ def reference(core):
     core.rect("Metal3", 38.1, DROP + LINE_BIAS[0], 39.1, 0.0)
     core.cuts("Via3", 38.1, DROP + LINE_BIAS[0], 39.1, DROP + LINE_BIAS[1])
 
-    # CB OVER TO THE FOLLOWER
-    core.stack("Metal2", "Metal4", 39.4, -0.8, 40.2, 0.8)
-    core.rect("Metal4", 39.4, -0.8, 48.0, 0.8)
-    core.port("Metal4", "cb", 47.0, -0.8, 48.0, 0.8)
+    # CB PLATE
+    # One Metal5 plate over Qref and the sense and bias risers joins both Rstop
+    # halves to cb, to keep the common cascode-base run short and wide.
+    core.rect("Metal5", 38.3, -15.68, 48.0, 15.68)
+    core.port("Metal5", "cb", 47.0, -0.8, 48.0, 0.8)
 
 
 def centre(core):
@@ -289,7 +296,9 @@ def cascode_bias(core):
     # FOLLOWER
     core.place("npn13G2", 71.0, 8.0, Nx=6)                         # Qcasc
     core.rect("Metal2", 66.5, 7.215, 70.1, 8.77)
-    core.port("Metal2", "vcasc", 66.5, 7.215, 67.3, 8.77)
+    core.cuts("Via2", 69.7, 7.215, 81.175, 8.77)
+    core.rect("Metal3", 66.5, 5.0, 83.3, 11.0)
+    core.port("Metal3", "vcasc", 66.5, 7.215, 67.3, 8.77)
 
     # VCC UP TO THE FOLLOWER
     # The riser is on Metal3 because it crosses the ref and bias lines.

@@ -49,17 +49,18 @@ Xaux aux_base_p aux_base_n aux_p aux_n vbias vcc aux_ve_p aux_ve_n gnd aux_cb au
 * Carrier emitters: 2.6 um from the fingers to the gap between ve_p and ve_n,
 * across a Metal3 plate 35 um wide: 1.5 pH a side. The level above joins the
 * two plates along the whole gap, and its return to ground is estimated.
-* Carrier cascode base: the follower's 8.7 um emitter bar (Metal2, 1.55 um),
-* 1.4 um from vcasc to cb, 7.7 um Metal4 (1.6 um) and 10.7 um Metal2 (0.8 um)
-* to the stoppers, then each side's 1.48 um Metal1 base line, 4.2 to 37.5 um
-* to its fingers, the two sides in parallel: 24 pH.
+* Carrier cascode base: a 6 um Metal3 plate over the follower's emitters, 4.1
+* to 13.4 um from vcasc, 1.4 um from vcasc to cb, then for each side 7.7 um
+* across and 5.7 to 15.7 um up the 9.7 um Metal5 cb plate to its stopper, 2.9 um
+* of Metal1 (4.9 um) to its base line and the 4.9 um Metal1 base line, 1.75 to
+* 35 um to its fingers, the two sides in parallel: 8.5 pH.
 Xle_car_p car_ve_p car_ve lq l=1.5p           $ emitter run, drawn carrier
 Xle_car_n car_ve_n car_ve lq l=1.5p           $ emitter run, drawn carrier
 Xle_car car_ve gnd lq l=8p                   $ return to ground, level above, estimate
 Xle_aux_p aux_ve_p aux_ve lq l=1p             $ emitter wiring estimate, side p
 Xle_aux_n aux_ve_n aux_ve lq l=1p             $ emitter wiring estimate, side n
 Xle_aux aux_ve gnd lq l=8p                   $ return to ground, level above, estimate
-Xlcb_car car_vcasc car_cb lq l=24p           $ cascode-base run, drawn carrier
+Xlcb_car car_vcasc car_cb lq l=8.5p          $ cascode-base run, drawn carrier
 Xlcb_aux aux_vcasc aux_cb lq l=10p           $ cascode-base wiring estimate
 
 * SUPPLY FEED
