@@ -54,6 +54,8 @@ Xaux aux_base_p aux_base_n aux_p aux_n vbias vcc aux_ve_p aux_ve_n gnd aux_cb au
 * across and 5.7 to 15.7 um up the 9.7 um Metal5 cb plate to its stopper, 2.9 um
 * of Metal1 (4.9 um) to its base line and the 4.9 um Metal1 base line, 1.75 to
 * 35 um to its fingers, the two sides in parallel: 8.5 pH.
+* The auxiliary is drawn but not put back, so its runs keep the plan's
+* estimates for the schematic core.
 Xle_car_p car_ve_p car_ve lq l=1.5p           $ emitter run, drawn carrier
 Xle_car_n car_ve_n car_ve lq l=1.5p           $ emitter run, drawn carrier
 Xle_car car_ve gnd lq l=8p                   $ return to ground, level above, estimate
