@@ -256,3 +256,26 @@ Layout
   five times slower per time point and passed its 30-minute limit, while the
   same run with 10 pH kept its usual pace (signoff sim power, scratch copies
   of this revision).
+- **Stopper stack over the bias line.** The first Metal2-to-Metal5 stack on
+  each carrier Rstop half stood, on side n, over the Metal4 bias line and its
+  Via3 (DRC M4.c1, V3.a and V3.b, and cb shorted to bias in LVS). The stack's
+  Via3 and Via4 are split in two spans that leave the crossing clear.
+- **Via2 arrays overlapping at the follower.** The array that ties the Metal3
+  plate to the carrier follower's emitter bar overlapped Ccasc_direct's stack
+  (V2.b). It starts past that stack.
+- **Auxiliary capacitor rings.** At 18.5 um pitch the rfcmim guard rings left
+  0.24 um between their pSD (pSD.b, 0.31 um), and the dummy taps sat 0.22 um
+  from the dummies' pSD. The pitch became 18.6 um and the taps 0.62 um clear.
+- **Auxiliary output straps.** CB collector straps stacked from Metal1 to
+  TopMetal2 along their length put 34 fF on each auxiliary output, 15.5 fF of
+  it to the mid node. Three 2 um taps a device under a TopMetal2 bar give
+  22 fF.
+- **Auxiliary put back.** With both drawn cores in the whole IP, the power
+  bench at slow_hot gave Psat 10.6 dBm, PAE 2.3 % and zcar_ratio 0.98
+  against 13.1 dBm, 3.8 % and 0.79 on the schematic, with each of three
+  auxiliary floorplans, an input offset of 80 degrees and feeds of 37 to
+  44 pH. With the signal nets' wiring capacitance taken out of the compact
+  array's extraction the run gave 11.6 dBm and 0.87, so the auxiliary's
+  input, mid and output wiring is the cause. The auxiliary is not put back in
+  this revision; the whole IP keeps its schematic (scratch copies of this
+  revision, signoff sim power).
