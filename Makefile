@@ -24,9 +24,20 @@ build/xschem/replica.spice: xschem/replica_unit.sch xschem/replica_unit.sym
 build/xschem/bias_dac.spice: xschem/dac_switch_p.sch xschem/dac_switch_p.sym xschem/dac_switch_n.sch xschem/dac_switch_n.sym
 
 # DRAWN CORES
+# A drawn core is matched against its LVS view, the schematic without the
+# wire-load estimates that its schematic runs carry.
 DRAWN := carrier_core aux_core
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/xschem/lvs/%.spice)
+
+build/xschem/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}; set lvs_ignore 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o build/xschem/lvs --netlist_filename $*.spice $<
+	@test -s $@ && grep -q '^\.subckt $* ' $@ && ! grep -q '^Cw' $@
+
+build/xschem/lvs/aux_core.spice: xschem/aux_unit.sch xschem/aux_unit.sym
 
 build/layout/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/layout

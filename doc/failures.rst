@@ -279,3 +279,11 @@ Layout
   input, mid and output wiring is the cause. The auxiliary is not put back in
   this revision; the whole IP keeps its schematic (scratch copies of this
   revision, signoff sim power).
+- **Carrier put back.** With the drawn carrier in the whole IP, the power,
+  sparam and loops benches held their rows, but the calibrate and midcode
+  transients could not find their operating point at full supply ('timestep
+  too small' at the cascode follower, with every HBT self-heated). Ramping
+  both supplies from zero got past it, but a calibrate run then passed 9 CPU
+  minutes against 161 s on the schematic. The whole IP keeps the carrier's
+  schematic in this revision, and the level above stays tuned for it (scratch
+  runs of this revision, signoff sim calibrate and midcode).

@@ -170,3 +170,23 @@ T {undamped 220 fF for the
 even harmonics of the
 CB base current, RF MIM
 for its feed inductance} 3610 -160 0 0 0.2 0.2 {}
+C {capa.sym} 3800 250 0 0 {name=Cw_mid_p value=6f m=1 lvs_ignore=open}
+C {capa.sym} 3860 250 0 0 {name=Cw_out_p value=6f m=1 lvs_ignore=open}
+C {capa.sym} 3920 250 0 0 {name=Cw_mid_n value=6f m=1 lvs_ignore=open}
+C {capa.sym} 3980 250 0 0 {name=Cw_out_n value=6f m=1 lvs_ignore=open}
+C {capa.sym} 4040 250 0 0 {name=Cw_vbias value=10f m=1 lvs_ignore=open}
+C {capa.sym} 4100 250 0 0 {name=Cw_vcasc value=10f m=1 lvs_ignore=open}
+N 3800 280 3800 300 {lab=gnd}
+N 3860 280 3860 300 {lab=gnd}
+N 3920 280 3920 300 {lab=gnd}
+N 3980 280 3980 300 {lab=gnd}
+N 4040 280 4040 300 {lab=gnd}
+N 4100 280 4100 300 {lab=gnd}
+C {lab_pin.sym} 3800 220 0 0 {name=l15 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 3860 220 0 0 {name=l16 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3920 220 0 0 {name=l17 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 3980 220 0 0 {name=l18 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 4040 220 0 0 {name=l19 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 4100 220 0 0 {name=l20 sig_type=std_logic lab=vcasc}
+T {wire-load estimates for the schematic
+runs, ignored by LVS} 3780 130 0 0 0.2 0.2 {}

@@ -302,3 +302,23 @@ T {undamped 220 fF for the
 even harmonics of the
 CB base current, RF MIM
 for its feed inductance} 4910 -160 0 0 0.2 0.2 {}
+C {capa.sym} 5100 210 0 0 {name=Cw_mid_p value=4f m=1 lvs_ignore=open}
+C {capa.sym} 5160 210 0 0 {name=Cw_out_p value=6f m=1 lvs_ignore=open}
+C {capa.sym} 5220 210 0 0 {name=Cw_mid_n value=4f m=1 lvs_ignore=open}
+C {capa.sym} 5280 210 0 0 {name=Cw_out_n value=6f m=1 lvs_ignore=open}
+C {capa.sym} 5340 210 0 0 {name=Cw_bias value=5f m=1 lvs_ignore=open}
+C {capa.sym} 5400 210 0 0 {name=Cw_vcasc value=10f m=1 lvs_ignore=open}
+N 5100 240 5100 260 {lab=gnd}
+N 5160 240 5160 260 {lab=gnd}
+N 5220 240 5220 260 {lab=gnd}
+N 5280 240 5280 260 {lab=gnd}
+N 5340 240 5340 260 {lab=gnd}
+N 5400 240 5400 260 {lab=gnd}
+C {lab_pin.sym} 5100 180 0 0 {name=l33 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 5160 180 0 0 {name=l34 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 5220 180 0 0 {name=l35 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 5280 180 0 0 {name=l36 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 5340 180 0 0 {name=l37 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 5400 180 0 0 {name=l38 sig_type=std_logic lab=vcasc}
+T {wire-load estimates for the schematic
+runs, ignored by LVS} 5080 130 0 0 0.2 0.2 {}
