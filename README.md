@@ -99,6 +99,41 @@ OPEN because neither core is drawn yet; the model, logic and flow rows have
 no bench yet. signoff/pending gives each open item with its reason, and the
 plan figures that are not met with theirs.
 
+## Drawn cores
+
+Each core is drawn by one KLayout script (layout/) with the kit's PCells,
+side n mirrored from side p about a horizontal centre line. Each side's CE
+group sits against the centre line with its emitters on a wide plate (ve_p
+above, ve_n below) that ends at a 2 um gap, which the level above bridges
+along its whole length, and the CB group is stacked outward of it.
+
+| core | floorplan | area | wiring (extracted) |
+|---|---|---|---|
+| carrier_core | two Nx = 8 CE and two Nx = 8 CB devices a side; Qref on the centre line beside the CE groups; input RC networks to the left, cascode follower and Rstop halves at the groups' right end, bias mirror further right | AREA_CAR | WIRE_CAR |
+| aux_core | two rows of 12 unit transistors a side at the centre line with a shorted dummy at each row end, the units' input capacitors and feeds outward in four rows of six, the three CB devices a side at the row end beside the follower | AREA_AUX | WIRE_AUX |
+
+![carrier_core](doc/carrier_core.png)
+
+![aux_core](doc/aux_core.png)
+
+Each core's own configuration (signoff/carrier_core.toml, signoff/aux_core.toml)
+runs the kit's DRC, LVS against the LVS view and extraction (capacitance
+only), then judges its row on the extracted netlist of that core with the
+other core as schematic. The planted layout fault leaves out the via that ties
+each side's CB base line to the link across the centre line, and LVS catches
+it. The whole IP is not yet judged on the drawn cores: the pending list gives
+what putting each one back showed.
+
+From the drawn floorplans, the runs that the level above keeps as lumped
+inductance come to (straight-bar estimate, a run fed along its length taken
+at its near end plus a third of the rest):
+
+| run | carrier | auxiliary |
+|---|---|---|
+| emitters to the ve gap, a side | 2.6 um across a 35 um Metal3 plate, 1.5 pH | 3.9 to 11.4 um across a 108 um TopMetal2 plate, under 1 pH |
+| input pin to the bases | 24 pH through the RC network | 18 pH of TopMetal2 spine to the capacitor block's centre, 33 pH to its farthest capacitor |
+| vcasc to the CB bases | 8.5 pH | about 42 pH |
+
 ## Pins
 
 | pin | direction | domain | use |
@@ -182,11 +217,13 @@ the error against it.
   a coarse and a fine part, each with a three-level tree of pass switches
   (28 MOS and 6 inverters), with the emitter follower inside the
   multiplier's loop and its collector on vcc.
-- The kit's sg13g2_pr.gds holds one fixed npn13G2 cell with Nx = 1, and its
-  KLayout PCell draws Nx = 1 to 10. One Nx = 10 PCell passed the kit's DRC
-  deck (main and extra rules; the density rules were not run, as they judge
-  a whole chip), so the carrier's CE and CB groups stay devices of Nx = 8
-  that the drawn core can match device for device in LVS.
+- The drawn cores use the kit's KLayout PCells, npn13G2 at Nx = 1, 6 and 8
+  among them; they pass the kit's DRC deck (main and extra rules; the density
+  rules judge a whole chip and were not run), and an Nx = 8 PCell extracts as
+  one device that keeps its schematic name.
+- A drawn core is matched in LVS against its LVS view, the schematic netlisted
+  without its Cw wire-load estimates (build/xschem/lvs/). The whole IP still
+  simulates the schematics with those estimates until the cores are put back.
 - Every run uses a charge tolerance of 1e-15, without which the carrier's
   turn-on at en stops the transient at slow_hot and fast_cold.
 
