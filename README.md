@@ -55,27 +55,32 @@ or bias stays a stated estimate in spice/doherty.sp beside the element:
   follower and its bypass.
 
 Extraction gives capacitance only, so the inductance of each emitter, base
-and cascode-base run is stated in spice/doherty.sp beside its element, from
-the run's length and width in the drawn floorplan.
+and cascode-base run stays a stated estimate in spice/doherty.sp beside its
+element. The whole IP still uses the plan's estimates; the drawn floorplans'
+runs are given under Drawn cores, for when the cores are put back.
 - en (carrier): the carrier's base loop is off while en is low.
 
 ## Results
 
-All figures are from the schematic (transistors, no layout yet) and come from
-the sign-off run of this revision on a clean clone with an empty HOME
-(`.ci/run`, 2026-12-20, commit 06f83b0, which runs `signoff run` on
-signoff/molvane.toml, signoff/carrier_core.toml and signoff/aux_core.toml;
-the run on commit c520b34 gave the same figures to the last digit).
+The figures of the whole IP are from the schematic cores (transistors) and
+come from the sign-off run of this revision on a clean clone with an empty
+HOME (`.ci/run`, 2026-12-21, commit 966f078, which runs `signoff run` on
+signoff/molvane.toml, signoff/carrier_core.toml and signoff/aux_core.toml);
+they equal those of the previous revision's runs to the printed digit.
+The rows marked extracted come from the same run's core configurations, each
+with its own core drawn and extracted and the other blocks as schematics.
 The auxiliary current error with mismatch spans 8 fixed-seed samples a
 corner. Psat and PAE are thermally settled figures (see Design notes).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | status |
 |---|---|---|---|---|---|---|
 | gain, dB | at least 3 | 8.06 | 4.38 | 5.14 | 11.03 | met on the schematic |
+| gain, carrier_core extracted, dB | at least 3 | 8.07 | 4.38 | 5.06 | 11.05 | met; open while its bench holds undrawn cells |
 | psat, dBm | at least 11 | 16.17 | 13.14 | 13.47 | 17.68 | met on the schematic |
 | pae_backoff, % | at least 2.5 | 8.49 | 3.75 | 4.86 | 10.82 | met on the schematic |
 | pae_backoff_stretch, % | at least 5 | 8.49 | 3.75 | 4.86 | 10.82 | stretch, missed at the slow corners |
 | mu, 1 to 160 GHz, three bias states | above 1 | 1.021 | 1.020 | 1.020 | 1.023 | met on the schematic |
+| mu, aux_core extracted | above 1 | 1.021 | 1.020 | 1.020 | 1.023 | met; open while its bench holds undrawn cells |
 | function_tt, zcar_ratio | at most 0.8 | 0.704 | | | | met on the schematic |
 | function, zcar_ratio | at most 0.8 | 0.704 | 0.790 | 0.623 | 0.684 | met on the schematic |
 | calibration_tt, % | -30 to 30 | -1.6 | | | | met on the schematic |
@@ -95,7 +100,9 @@ collector-emitter voltage for which the npn13G2 model is stated; that figure
 is a caveat of the model, not a measured limit. The sparam bench gives s11
 -19.0 / -21.5 / -21.1 / -17.5 dB, and the calibrated code is 30 at tt
 (v_sense 0.200 V, v_ref 0.213 V). The two cores' configurations end SIGNOFF
-OPEN because neither core is drawn yet; the model, logic and flow rows have
+OPEN: DRC, LVS, extraction and the planted layout fault pass, and their rows
+are met on the extracted core, but signoff holds a row as extracted only when
+every cell its bench simulates is drawn. The model, logic and flow rows have
 no bench yet. signoff/pending gives each open item with its reason, and the
 plan figures that are not met with theirs.
 
@@ -109,8 +116,8 @@ along its whole length, and the CB group is stacked outward of it.
 
 | core | floorplan | area | wiring (extracted) |
 |---|---|---|---|
-| carrier_core | two Nx = 8 CE and two Nx = 8 CB devices a side; Qref on the centre line beside the CE groups; input RC networks to the left, cascode follower and Rstop halves at the groups' right end, bias mirror further right | AREA_CAR | WIRE_CAR |
-| aux_core | two rows of 12 unit transistors a side at the centre line with a shorted dummy at each row end, the units' input capacitors and feeds outward in four rows of six, the three CB devices a side at the row end beside the follower | AREA_AUX | WIRE_AUX |
+| carrier_core | two Nx = 8 CE and two Nx = 8 CB devices a side; Qref on the centre line beside the CE groups; input RC networks to the left, cascode follower and Rstop halves at the groups' right end, bias mirror further right | 17,582 um2 | 405.5 fF |
+| aux_core | two rows of 12 unit transistors a side at the centre line with a shorted dummy at each row end, the units' input capacitors and feeds outward in four rows of six, the three CB devices a side at the row end beside the follower | 47,433 um2 | 958.0 fF |
 
 ![carrier_core](doc/carrier_core.png)
 
