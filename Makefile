@@ -1,6 +1,8 @@
 CELLS    := carrier_core aux_core bias_dac replica comparator
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -14,9 +16,7 @@ netlists: $(NETLISTS)
 # Unit cells are netlisted into their parent's file, so they are not in CELLS.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
-	  -o build/xschem --netlist_filename $*.spice $<
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o build/xschem --netlist_filename $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@
 
 build/xschem/aux_core.spice: xschem/aux_unit.sch xschem/aux_unit.sym
@@ -32,9 +32,7 @@ layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/xschem/lvs/%.spice)
 
 build/xschem/lvs/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/lvs $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}; set lvs_ignore 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
-	  -o build/xschem/lvs --netlist_filename $*.spice $<
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set lvs_ignore 1' -o build/xschem/lvs --netlist_filename $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@ && ! grep -q '^Cw' $@
 
 build/xschem/lvs/aux_core.spice: xschem/aux_unit.sch xschem/aux_unit.sym
