@@ -1,3 +1,4 @@
+import csv
 import os
 import re
 import resource
@@ -58,7 +59,7 @@ def stair_vectors(hierarchy):
             + [trim.dissipation(device) for device in hierarchy.hbts])
 
 
-def deck(corner, hierarchy, cells):
+def deck(corner, hierarchy, cells, first_dbm=AVAILABLE_DBM[0]):
     lines = [f"Molvane 79 GHz power stair at {corner.name}", f".include {corner.header}",
              f".include {cells}", "", ".param hbt_selft=0"]
     lines += dut_lines(corner)
@@ -68,7 +69,7 @@ def deck(corner, hierarchy, cells):
         "* GENERATOR AND LOAD",
         "* The bench alters Vamp at each level. Ramp and Camp round the step so that the",
         "* drive changes within a period and without a jump.",
-        f"Vamp amp 0 {amplitude(AVAILABLE_DBM[0]):.6f}",
+        f"Vamp amp 0 {amplitude(first_dbm):.6f}",
         "Ramp amp amp_slow 1k",
         f"Camp amp_slow 0 {RAMP_TIME / 1e3:.4g}",
         f"Bgen generator 0 V = v(amp_slow) * sin(2*pi*{F0:g}*time)",
@@ -171,8 +172,9 @@ def quiescent_nets(ngspice, hierarchy):
     return {net: found[voltage(net)] for net in nets}
 
 
-def run_stair(ngspice, corner, hierarchy, rise, quiescent):
-    """Climb the stair with each junction's rise set from its own mean dissipation.
+def run_stair(ngspice, corner, hierarchy, rise, quiescent, levels=AVAILABLE_DBM):
+    """Climb a stair of available powers (levels, dBm) with each junction's rise set from its own
+    mean dissipation.
 
     A level starts with the rises of the one before. After SETTLE_PERIODS the
     dissipation of the next HEAT_PERIODS sets the rises, and windows of
@@ -182,17 +184,18 @@ def run_stair(ngspice, corner, hierarchy, rise, quiescent):
     its temperature does not follow the RF: only the mean dissipation counts,
     and a rise set from it is the one that a long hold reaches. The same test
     waits for the bias nets, which settle over nanoseconds, so a level is read
-    only once both have settled.
+    only once both have settled. The stair stops at the first level that is
+    STOP_COMPRESSION_DB below the first level's gain.
     """
     vectors = stair_vectors(hierarchy)
     raw = corner.folder / "power_window.raw"
     heat_start = SETTLE_PERIODS * PERIOD
     window_length = WINDOW_PERIODS * PERIOD
-    longest = len(AVAILABLE_DBM) * (heat_start + HEAT_PERIODS * PERIOD + MOST_WINDOWS * window_length)
+    longest = len(levels) * (heat_start + HEAT_PERIODS * PERIOD + MOST_WINDOWS * window_length)
     start = f"tran {STEP:.4e} {longest:.6e} 0 {STEP:.4e}"
     plot, steps, begin, first = None, [], 0.0, 0
 
-    for index, available in enumerate(AVAILABLE_DBM):
+    for index, available in enumerate(levels):
         if index:
             ngspice.run([f"alter vamp = {amplitude(available):.6f}"])
         heat_stop = begin + heat_start + HEAT_PERIODS * PERIOD
@@ -229,10 +232,59 @@ def run_stair(ngspice, corner, hierarchy, rise, quiescent):
         first = last
         begin = span[1]
 
-        levels = join_levels([step.levels for step in steps])
-        if levels.gain_db[0] - levels.gain_db[-1] >= STOP_COMPRESSION_DB:
+        joined = join_levels([step.levels for step in steps])
+        if joined.gain_db[0] - joined.gain_db[-1] >= STOP_COMPRESSION_DB:
             break
     return steps
+
+
+# START
+@dataclass
+class Start:
+    """A stair deck's ngspice at the calibrated code, junctions settled, before the stair."""
+    ngspice: Ngspice
+    code: int
+    rise: np.ndarray
+    quiescent: dict
+
+
+def start(corner, hierarchy, name="power", levels=AVAILABLE_DBM, commands=()):
+    """Write the stair deck into the run folder, start ngspice on it, send it commands, search
+    the trim code and settle each junction's rise at that code.
+
+    The caller closes the ngspice of the result. It is closed here only when a step fails.
+    """
+    cells = corner.folder / f"{name}_cells.spice"
+    write_selft_cells(corner, cells)
+    path = corner.folder / f"{name}.sp"
+    path.write_text("\n".join(deck(corner, hierarchy, cells, levels[0])) + "\n")
+    ngspice = Ngspice(path, corner.folder / f"{name}.ngspice.log")
+    try:
+        ngspice.run(commands)
+        trim.settle_rise(ngspice, hierarchy)
+        code = trim.search(ngspice, corner.vdd)
+        rise = trim.settle_rise(ngspice, hierarchy, passes=2)
+        return Start(ngspice, code, rise, quiescent_nets(ngspice, hierarchy))
+    except BaseException:
+        ngspice.close()
+        raise
+
+
+# LEVELS FILE
+LEVEL_COLUMNS = ["available_dbm", "pin_dbm", "pout_dbm", "gain_db", "pae_pct", "phase_deg",
+                 "r_carrier_ohm"]
+
+
+def write_levels(path, steps):
+    """One CSV row a level. phase_deg is the output phase against the input, from the first level's."""
+    levels = join_levels([step.levels for step in steps])
+    phase = np.degrees(np.unwrap(levels.phase))
+    rows = zip([step.available_dbm for step in steps], levels.pin_dbm, levels.pout_dbm, levels.gain_db,
+               100 * levels.pae, phase - phase[0], levels.r_carrier)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(LEVEL_COLUMNS)
+        writer.writerows([f"{value:.6g}" for value in row] for row in rows)
 
 
 # HOLD
@@ -254,20 +306,12 @@ def run_hold(ngspice, corner, hierarchy, available):
 def main():
     corner = Corner()
     hierarchy = Hierarchy(cells=[corner.netlist])
-    cells = corner.folder / "power_cells.spice"
-    write_selft_cells(corner, cells)
-    path = corner.folder / "power.sp"
-    path.write_text("\n".join(deck(corner, hierarchy, cells)) + "\n")
     hold = os.environ.get(HOLD_VARIABLE) == "1"
 
-    ngspice = Ngspice(path, corner.folder / "power.ngspice.log")
+    run = start(corner, hierarchy)
+    ngspice, code, rise = run.ngspice, run.code, run.rise
     try:
-        ngspice.run()
-        trim.settle_rise(ngspice, hierarchy)
-        code = trim.search(ngspice, corner.vdd)
-        rise = trim.settle_rise(ngspice, hierarchy, passes=2)
-        quiescent = quiescent_nets(ngspice, hierarchy)
-        steps = run_stair(ngspice, corner, hierarchy, rise, quiescent)
+        steps = run_stair(ngspice, corner, hierarchy, rise, run.quiescent)
         stair_cpu = ngspice.cpu_seconds()
 
         levels = join_levels([step.levels for step in steps])
@@ -278,6 +322,7 @@ def main():
     finally:
         ngspice.close()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    write_levels(corner.folder / "power_levels.csv", steps)
 
     at_psat = steps[nearest]
     figures = {

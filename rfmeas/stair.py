@@ -114,20 +114,30 @@ class Summary:
     zcar_ratio: float
 
 
+def compression_point(levels, compression_db=3.0):
+    """Input and output power, dBm, where the gain has fallen compression_db below the first level's.
+
+    The levels must ascend in drive and the first must be small-signal. Both
+    powers are interpolated on straight lines in dB between levels.
+    """
+    pin = levels.pin_dbm
+    if np.any(np.diff(pin) <= 0):
+        raise StairError("levels do not ascend in input power")
+    compression = levels.gain_db[0] - levels.gain_db
+    pin_sat = _between(pin, compression, compression_db, f"{compression_db:g} dB compression")
+    return float(pin_sat), float(_at(pin, levels.pout_dbm, pin_sat, "Psat"))
+
+
 def summarize(levels, compression_db=3.0, backoff_db=6.0, zcar_span_db=20.0):
     """Psat at compression_db below the first level's gain, and the figures tied to it.
 
     The levels must ascend in drive and the first must be small-signal.
     """
+    pin_sat, psat = compression_point(levels, compression_db)
     pin = levels.pin_dbm
-    if np.any(np.diff(pin) <= 0):
-        raise StairError("levels do not ascend in input power")
     pout = levels.pout_dbm
     gain = levels.gain_db
     compression = gain[0] - gain
-
-    pin_sat = _between(pin, compression, compression_db, f"{compression_db:g} dB compression")
-    psat = _at(pin, pout, pin_sat, "Psat")
     saturated = int(np.nonzero(compression >= compression_db)[0][0])
 
     rising = slice(0, saturated + 1)
