@@ -6,7 +6,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; set bus_replacement_cha
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl check test sequences sim signoff hold corners clean
+.PHONY: all netlists layout plots rtl check test sequences sim signoff datasheet hold corners clean
 
 all: netlists layout rtl
 
@@ -42,10 +42,20 @@ build/layout/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) $< $@
 
 # Layout pictures for the documents, written from the built GDS
-plots: $(DRAWN:%=doc/%.png)
+plots: $(DRAWN:%=doc/%.png) doc/cal_search.png
 
 doc/%.png: build/layout/%.gds doc/plot_layout.py
 	$(PYTHON) doc/plot_layout.py $< $@
+
+# ROUTED LOGIC
+# The kit's stock OpenROAD flow for cal_search, outside sign-off, for its picture.
+FLOW_GDS := build/flow/run/results/ihp-sg13g2/cal_search/base/6_final.gds
+
+$(FLOW_GDS): rtl/cal_search.sv $(wildcard flow/*)
+	$(PYTHON) flow/run.py
+
+doc/cal_search.png: $(FLOW_GDS) doc/plot_flow.py doc/plot_layout.py
+	$(PYTHON) doc/plot_flow.py $< $@
 
 # CALIBRATION LOGIC
 rtl: build/rtl/cal_search.vvp
@@ -87,6 +97,12 @@ signoff: all
 	for config in $(CONFIGS); do \
 	  echo; echo "== signoff run $$config"; cat build/logs/signoff_$$(basename $$config .toml).log; \
 	done; exit $$status
+
+# DATASHEET
+# Results tables and plots of doc/datasheet.md and the README, written from the
+# sign-off run that make signoff leaves in build/signoff/molvane.
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/molvane
 
 # LONG HOLD AT PSAT
 # The 30 ns hold with self-heating on checks the settled stair and runs outside CI.

@@ -55,6 +55,8 @@ xload0 code0_n code0 vdd 0 sg13g2_inv_1
 
 .control
 run
+* The datasheet plots the search from this record.
+write calibrate.raw v(en) v(done) v(cal_err) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xanalog.vbias) v(xdut.xanalog.sense) v(xdut.xanalog.ref)
 let half = logic_level / 2
 
 * TIMING

@@ -62,49 +62,23 @@ runs are given under Drawn cores, for when the cores are put back.
 
 ## Results
 
-The figures of the whole IP are from the schematic cores (transistors) and
-come from the sign-off run of this revision on a clean clone with an empty
-HOME (`.ci/run`, 2026-12-21, commit 966f078, which runs `signoff run` on
-signoff/molvane.toml, signoff/carrier_core.toml and signoff/aux_core.toml);
-they equal those of the previous revision's runs to the printed digit.
-The rows marked extracted come from the same run's core configurations, each
-with its own core drawn and extracted and the other blocks as schematics.
-The auxiliary current error with mismatch spans 8 fixed-seed samples a
-corner. Psat and PAE are thermally settled figures (see Design notes).
+The datasheet (doc/datasheet.md) gives every row of the specification with
+its figure at each corner, the calibration sequence, the quiescent power over
+the mismatch samples, the real-number model and the plots. Its results table,
+repeated below, and its plots are written by `make datasheet` from the sign-off
+run that `make check` leaves in build/signoff/molvane. The whole IP is still
+simulated on the schematic cores; the rows of the drawn cores are judged in
+their own configurations (see Drawn cores).
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | status |
-|---|---|---|---|---|---|---|
-| gain, dB | at least 3 | 8.06 | 4.38 | 5.14 | 11.03 | met on the schematic |
-| gain, carrier_core extracted, dB | at least 3 | 8.07 | 4.38 | 5.06 | 11.05 | met; open while its bench holds undrawn cells |
-| psat, dBm | at least 11 | 16.17 | 13.14 | 13.47 | 17.68 | met on the schematic |
-| pae_backoff, % | at least 2.5 | 8.49 | 3.75 | 4.86 | 10.82 | met on the schematic |
-| pae_backoff_stretch, % | at least 5 | 8.49 | 3.75 | 4.86 | 10.82 | stretch, missed at the slow corners |
-| mu, 1 to 160 GHz, three bias states | above 1 | 1.021 | 1.020 | 1.020 | 1.023 | met on the schematic |
-| mu, aux_core extracted | above 1 | 1.021 | 1.020 | 1.020 | 1.023 | met; open while its bench holds undrawn cells |
-| function_tt, zcar_ratio | at most 0.8 | 0.704 | | | | met on the schematic |
-| function, zcar_ratio | at most 0.8 | 0.704 | 0.790 | 0.623 | 0.684 | met on the schematic |
-| calibration_tt, % | -30 to 30 | -1.6 | | | | met on the schematic |
-| aux_iq with mismatch, % | -30 to 30 | -9.7 to 3.4 | -1.1 to 10.1 | -4.9 to 8.4 | -18.9 to -2.3 | met on the schematic |
-| aux_iq_midcode, % | printed | 10.3 | -25.3 | 1.9 | 69.6 | printed |
-| cal_time, us | at most 5 | 1.83 | 1.83 | 1.83 | 1.83 | met on the schematic |
-| quiescent_power, mW | at most 70 | 63.7 | | | | met on the schematic |
-| bias_stability, deg | at least 45 | 67.8 | 85.1 | 70.5 | 55.8 | met on the schematic |
+<!-- generated: results -->
+<!-- end of generated: results -->
 
-The same run's power bench prints at Psat (tt / slow_hot / slow_cold /
-fast_cold): vbias_drift_mv -2.2 / -4.4 / -1.7 / -0.5, carrier_base_drift_mv
--3.6 / -15.2 / -2.2 / 6.4, vcb_peak_v 2.77 / 2.30 / 2.03 / 3.22,
-vce_ce_peak_v 1.15 / 1.06 / 0.79 / 1.22, vbe_aux_reverse_v 0.36 / 0.33 /
-0.48 / 0.46 and lv_max_v 1.20 / 1.08 / 1.08 / 1.32. The cascode devices
-reach 3.2 V between collector and base at fast_cold, beyond the 2.0 V of
-collector-emitter voltage for which the npn13G2 model is stated; that figure
-is a caveat of the model, not a measured limit. The sparam bench gives s11
--19.0 / -21.5 / -21.1 / -17.5 dB, and the calibrated code is 30 at tt
-(v_sense 0.200 V, v_ref 0.213 V). The two cores' configurations end SIGNOFF
-OPEN: DRC, LVS, extraction and the planted layout fault pass, and their rows
-are met on the extracted core, but signoff holds a row as extracted only when
-every cell its bench simulates is drawn. The model, logic and flow rows have
-no bench yet. signoff/pending gives each open item with its reason, and the
-plan figures that are not met with theirs.
+The power bench also prints the drift of the bias nets and the device stress
+at Psat. The cascode devices reach about 3.2 V between collector and base at
+fast_cold, beyond the 2.0 V of collector-emitter voltage for which the
+npn13G2 model is stated; that figure is a caveat of the model, not a measured
+limit. signoff/pending gives each open item with its reason, and the plan
+figures that are not met with theirs.
 
 ## Drawn cores
 
@@ -243,9 +217,10 @@ The project needs the following on the machine:
 | `signoff` | the project's sign-off, installed on the machine; `signoff run signoff/NAME.toml` judges every row of a configuration. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on signoff/pending. |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | xschem | netlists of the leaf cells |
-| Icarus Verilog | the calibration logic inside ngspice |
+| Icarus Verilog | the calibration logic inside ngspice, the real-number model, the logic testbench and the reset test |
+| Yosys and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME | the kit's stock flow for the calibration logic |
 | IHP SG13G2 kit under $PDK_ROOT | devices, models and standard cells |
-| Python 3 with numpy and pytest | measurement package and its tests |
+| Python 3 with numpy, pytest and matplotlib | measurement package and its tests, the datasheet's plots |
 | KLayout's Python module (klayout) | the layout scripts, with the kit's PCells, and the layout pictures |
 | Magic and Netgen | used by `signoff` for LVS and extraction of the drawn cores |
 
@@ -262,7 +237,14 @@ These commands do the set-up and work:
 - `make check` runs the tests: pytest on the measurement package, the
   sequence runs, and `signoff run` on every configuration in signoff/
   (molvane, carrier_core and aux_core). CI calls `.ci/run`, which installs
-  what it uses and runs `make check`.
+  what it uses and runs `make check`. The sign-off is done only where the
+  last line of `signoff run` reads SIGNOFF PASS.
+- `make datasheet` writes the results tables of doc/datasheet.md and of
+  this README, and the datasheet's plots, from the sign-off run that
+  `make check` leaves in build/signoff/molvane.
+- `make doc/cal_search.png` runs the kit's stock OpenROAD flow on the
+  calibration logic (flow/run.py, as the sign-off's flow bench does) and
+  draws the routed block.
 
 Two longer runs stay out of CI, and each appends its figures, or its
 failure, with the commit and command that made them to a committed record:
@@ -286,14 +268,15 @@ given on the pending list.
 | layout/ | one KLayout script a drawn core (carrier_core.py, aux_core.py) and kit.py, which loads the kit's PCells |
 | xschem/ | leaf cells drawn by hand: carrier_core, aux_core (unit aux_unit), bias_dac (units dac_switch_p and dac_switch_n), replica (unit replica_unit), comparator |
 | spice/ | hand-written levels: passives.sp, doherty.sp, molvane.sp |
-| rtl/ | cal_search.sv, the binary search |
-| benches/ | calibrate, midcode, loops, dac_window and dac_step decks; sparam and power command benches; trim.py |
-| rfmeas/ | measurement code: raw files, tones, power stair, S-parameters |
+| rtl/ | cal_search.sv, the binary search; molvane_model.sv, the real-number model |
+| flow/ | the kit's stock OpenROAD flow for cal_search: configuration, constraints and flow/run.py |
+| benches/ | calibrate, midcode, loops, dac_window and dac_step decks; sparam, power and model command benches; trim.py; the logic testbench and the reset test with rtl_bench.py, which runs them |
+| rfmeas/ | measurement code: raw files, tones, power stair, S-parameters, OFDM signal and EVM |
 | tests/ | pytest cases, sequence runs, planted faults |
 | signoff/ | sign-off configurations (molvane, carrier_core, aux_core), locked limits copies, pending list |
 | corners/ | the crossed-corner configuration that `make corners` runs |
 | runs/ | committed records of the long runs: `make hold` and `make corners` |
-| doc/ | design review, design failures, crossed corners, and the layout pictures with plot_layout.py, which writes them |
+| doc/ | datasheet with datasheet.py, which writes its tables and plots; design review, design failures, planted faults, crossed corners; the layout pictures with plot_layout.py and plot_flow.py, which write them |
 
 ## Open items
 
