@@ -51,7 +51,10 @@ xload0 code0_n code0 vdd 0 sg13g2_inv_1
 * Back at 7, the tt calibration run took a third less time and printed the
 * same figures.
 .option xtrtol=7
-.tran 0.5n 4u 0 10n
+
+* done rises about 1.9 us after en, so the quiescent state is read over the
+* last 0.6 us, which start well after the last code step has settled.
+.tran 0.5n 3u 0 10n
 
 .control
 run
@@ -76,11 +79,11 @@ let vcc_current = 0
 let vdd_current = 0
 let sense_level = -1
 let ref_level = -1
-meas tran aux_current avg i(l.xdut.xanalog.xdoherty.xle_aux.l1) from=3.2u to=4u
-meas tran vcc_current avg i(Vvcc) from=3.2u to=4u
-meas tran vdd_current avg i(Vvdd) from=3.2u to=4u
-meas tran sense_level avg v(xdut.xanalog.sense) from=3.2u to=4u
-meas tran ref_level avg v(xdut.xanalog.ref) from=3.2u to=4u
+meas tran aux_current avg i(l.xdut.xanalog.xdoherty.xle_aux.l1) from=2.4u to=3u
+meas tran vcc_current avg i(Vvcc) from=2.4u to=3u
+meas tran vdd_current avg i(Vvdd) from=2.4u to=3u
+meas tran sense_level avg v(xdut.xanalog.sense) from=2.4u to=3u
+meas tran ref_level avg v(xdut.xanalog.ref) from=2.4u to=3u
 
 * FINAL CODE AND FLAGS
 let code = 0
@@ -101,11 +104,11 @@ end
 * A run that stopped early still leaves measures at their start values, so
 * nothing is printed unless the transient reached its end.
 let finished = 0
-if time[length(time) - 1] > 3.99u
+if time[length(time) - 1] > 2.99u
   let finished = 1
 end
 if finished = 0
-  echo the transient stopped before 4 us and no figure is printed
+  echo the transient stopped before 3 us and no figure is printed
   quit 1
 end
 if t_cal_us > 0

@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -386,31 +387,56 @@ def write_stair(path, steps, transistors, model):
         writer.writerows([f"{value:.6g}" for value in row] for row in rows)
 
 
+def transistor_stair(corner, hierarchy):
+    """The settled stair of LEVELS_DBM, its ngspice CPU seconds and its trim code."""
+    run = power.start(corner, hierarchy, "model", LEVELS_DBM, ["option noopiter"])
+    try:
+        before = run.ngspice.cpu_seconds()
+        steps = power.run_stair(run.ngspice, corner, hierarchy, run.rise, run.quiescent,
+                                levels=LEVELS_DBM)
+        return steps, run.ngspice.cpu_seconds() - before, run.code
+    finally:
+        run.ngspice.close()
+
+
+def transistor_chain(corner, hierarchy):
+    """The chain sweep and the comparator's offset and decision times, with the trim code and the
+    ngspice CPU seconds at the end of the trim search and of the sweep."""
+    run = power.start(corner, hierarchy, "model_chain", LEVELS_DBM, ["option noopiter"])
+    try:
+        cpu = [run.ngspice.cpu_seconds()]
+        sweep = sweep_chain(run, corner, hierarchy)
+        cpu.append(run.ngspice.cpu_seconds())
+    finally:
+        run.ngspice.close()
+    offset_v, rising_ns, falling_ns = measure_comparator(corner, sweep, run.code)
+    return sweep, offset_v, rising_ns, falling_ns, run.code, cpu
+
+
 def main():
     corner = Corner()
     hierarchy = Hierarchy(cells=[corner.netlist])
     folder = corner.folder
 
     # TRANSISTORS
-    # Every operating point here starts with gmin stepping, because the direct
-    # Newton iteration on the whole IP fails anyway. Skipping it gave the same
-    # solution to ten digits at tt, in a third of the CPU time.
-    run = power.start(corner, hierarchy, "model", LEVELS_DBM, ["option noopiter"])
-    try:
-        cpu = [run.ngspice.cpu_seconds()]
-        steps = power.run_stair(run.ngspice, corner, hierarchy, run.rise, run.quiescent,
-                                levels=LEVELS_DBM)
-        cpu.append(run.ngspice.cpu_seconds())
-        sweep = sweep_chain(run, corner, hierarchy)
-        cpu.append(run.ngspice.cpu_seconds())
-    finally:
-        run.ngspice.close()
-    offset_v, rising_ns, falling_ns = measure_comparator(corner, sweep, run.code)
+    # The stair and the chain sweep run as two ngspice processes side by side,
+    # each with its own trim search, so that the bench's wall time is the
+    # longer of the two. Every operating point starts with gmin stepping,
+    # because the direct Newton iteration on the whole IP fails anyway.
+    # Skipping it gave the same solution to ten digits at tt, in a third of
+    # the CPU time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stair_job = pool.submit(transistor_stair, corner, hierarchy)
+        chain_job = pool.submit(transistor_chain, corner, hierarchy)
+        steps, stair_cpu, stair_code = stair_job.result()
+        sweep, offset_v, rising_ns, falling_ns, code, cpu = chain_job.result()
+    if stair_code != code:
+        raise SimulationError(f"the stair's trim search found code {stair_code}, the sweep's {code}")
 
     # TABLES
     transistors = join_levels([step.levels for step in steps])
     summary = summarize(transistors)
-    fit = fit_chain(sweep, run.code)
+    fit = fit_chain(sweep, code)
     rf_path, cal_path = folder / "model_rf.txt", folder / "model_cal.txt"
     write_rf_table(rf_path, corner, rf_table(transistors))
     write_cal_table(cal_path, sweep, fit, offset_v, max(rising_ns, falling_ns))
@@ -442,7 +468,7 @@ def main():
         "cal_code_model": cal_code,
         "cal_err_model": cal_err,
         "ideal_code_model": ideal_code,
-        "trim_code": run.code,
+        "trim_code": code,
         "replica_vt_mv": 1e3 * fit.replica_vt_v,
         "replica_fit_rms_pct": fit.fit_rms_pct,
         "sense_ohm": fit.sense_ohm,
@@ -454,8 +480,8 @@ def main():
         "decision_rise_ns": rising_ns,
         "decision_fall_ns": falling_ns,
         "trim_cpu_s": cpu[0],
-        "stair_cpu_s": cpu[1] - cpu[0],
-        "sweep_cpu_s": cpu[2] - cpu[1],
+        "stair_cpu_s": stair_cpu,
+        "sweep_cpu_s": cpu[1] - cpu[0],
         "cpu_s": sum(use.ru_utime + use.ru_stime for use in usage),
     })
 

@@ -32,8 +32,8 @@ class DatasheetError(RuntimeError):
 
 # SIGN-OFF RUN
 def corner_of(where):
-    """Corner and sample of a values.csv place such as 'tt' or 'slow_hot/3'."""
-    match = re.match(r"^([a-z_]+?)(?:[/ .:#-]+s?(?:ample)?\s*(\d+))?$", where.strip())
+    """Corner and sample of a values.csv place such as 'tt', 'tt sample 3' or 'tt_sample_3'."""
+    match = re.match(r"^([a-z_]+?)(?:(?:_sample_|/| sample )(\d+))?$", where.strip())
     if not match or match.group(1) not in CORNERS:
         raise DatasheetError(f"values.csv: unreadable place '{where}'")
     return match.group(1), (int(match.group(2)) if match.group(2) else None)
@@ -77,16 +77,18 @@ def origin(spec, netlists):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+    if float(value).is_integer() or abs(value) >= 100:
+        return f"{value:.0f}"
+    return f"{value:.2f}" if abs(value) >= 10 else f"{value:#.4g}"
 
 
 def bound(spec):
     if "min" in spec and "max" in spec:
-        return f"{number(spec['min'])} to {number(spec['max'])}"
+        return f"{spec['min']:g} to {spec['max']:g}"
     if "min" in spec:
-        return f"at least {number(spec['min'])}"
+        return f"at least {spec['min']:g}"
     if "max" in spec:
-        return f"at most {number(spec['max'])}"
+        return f"at most {spec['max']:g}"
     return "printed"
 
 
@@ -133,7 +135,7 @@ def sample_folders(run, bench, corner):
     """Run folders of one bench at one corner: the nominal run first, then the samples."""
     folder = run / "spec" / bench
     found = sorted(path for path in folder.glob(f"{corner}*") if path.is_dir()
-                   and re.fullmatch(rf"{corner}([^a-z_].*)?", path.name))
+                   and re.fullmatch(rf"{corner}(_sample_\d+)?", path.name))
     if not found:
         raise DatasheetError(f"no run folder of {bench} at {corner} under {folder}")
     return found
@@ -170,8 +172,8 @@ def model_table(run):
     for corner in CORNERS:
         folder = run / "spec" / "model" / corner
         figures = [printed_figure(folder, name) for name in names]
-        lines.append(f"| {corner} | " + " | ".join(f"{value:.2f}" if index < 4 else f"{value:.0f}"
-                                                   for index, value in enumerate(figures)) + " |")
+        transistors, model, error, evm, cpu = figures
+        lines.append(f"| {corner} | {transistors:.2f} | {model:.2f} | {error:+.3f} | {evm:.2f} | {cpu:.0f} |")
     return lines
 
 

@@ -287,3 +287,20 @@ Layout
   minutes against 161 s on the schematic. The whole IP keeps the carrier's
   schematic in this revision, and the level above stays tuned for it (scratch
   runs of this revision, signoff sim calibrate and midcode).
+
+Model, logic and flow
+---------------------
+
+- **Flow under make.** The flow bench ran clean by hand, but in the sign-off
+  run of a clean clone it stopped at the floorplan with no rule for
+  2_1_floorplan.sdc, because `make -j 2 check` passed its MAKEFLAGS to the
+  flow's own make, which then ran its stages in parallel. flow/run.py now
+  starts the flow without the calling make's flags.
+- **CI time.** With the model bench added, a whole `.ci/run` on a clean clone
+  took 45 min 49 s of wall time against 45, 265 CPU minutes in all. The
+  sign-off runs the model bench last, and it held two ngspice runs (stair,
+  then chain sweep) in series, about 8 minutes at each corner on a loaded
+  machine. The 36 calibrate runs took 62% of the CPU. The model bench now
+  runs its stair and its chain sweep side by side, and calibrate stops at
+  3 us instead of 4, reading the quiescent state from 2.4 us, about 0.4 us
+  after done.

@@ -68,4 +68,29 @@ with the patch applied, at the revision that added the fault) gave:
      - 8.07
      - 7.42
 
-The figures as designed come from the same bench on the unpatched revision.
+The model bench at tt on the same patched copy (``signoff sim
+signoff/molvane.toml model --corner tt --samples 0``) builds its tables from
+the patched transistors, so the model moves with them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - as designed
+     - with the fault
+   * - psat_model_dbm
+     - 16.17
+     - 12.41
+   * - psat_transistor_dbm (the model bench's own stair)
+     - 16.17
+     - 12.41
+   * - ampm_deg
+     - -26.6
+     - -15.0
+   * - evm_pct
+     - 2.07
+     - 1.24
+
+psat_err_db stays within 0.005 dB, because the model is fitted to the stair
+that it is compared with. The figures as designed come from the same benches
+on the unpatched revision.

@@ -41,7 +41,13 @@ def make_command(work, *targets):
 
 
 def flow_environment(work):
-    environment = dict(os.environ)
+    """The caller's environment without a calling make's flags.
+
+    Under `make -j 2 check` the flow inherited MAKEFLAGS, ran its stages in
+    parallel and stopped with no rule for 2_1_floorplan.sdc.
+    """
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     environment["PWD"] = str(work)
     return environment
 

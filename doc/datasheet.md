@@ -79,6 +79,30 @@ Icarus and the flow rows from the routed logic. A range is the spread over the
 fixed-seed mismatch samples of that corner. Limits are the specification's.
 
 <!-- generated: results -->
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 06:14 UTC, commit a07548f with local changes).
+
+| row | unit | limit | tt | slow_hot | slow_cold | fast_cold | figure from | status |
+|---|---|---|---|---|---|---|---|---|
+| gain | dB | at least 3 | 8.058 | 4.378 | 5.135 | 11.03 | schematic | met |
+| psat | dBm | at least 11 | 16.17 | 13.14 | 13.47 | 17.68 | schematic | met |
+| pae_backoff | % | at least 2.5 | 8.494 | 3.748 | 4.858 | 10.82 | schematic | met |
+| pae_backoff_stretch | % | at least 5 | 8.494 | 3.748 | 4.858 | 10.82 | schematic | stretch, missed |
+| mu |  | at least 1 | 1.021 | 1.020 | 1.020 | 1.023 | schematic | met |
+| function_tt |  | at most 0.8 | 0.7035 |  |  |  | schematic | met |
+| function |  | at most 0.8 | 0.7035 | 0.7899 | 0.6227 | 0.6837 | schematic | met |
+| calibration_tt | % | -30 to 30 | -1.592 |  |  |  | schematic | met |
+| aux_iq | % | -30 to 30 | -9.684 to 3.413 | -1.129 to 10.12 | -4.858 to 8.409 | -18.88 to -2.316 | schematic | met |
+| aux_iq_midcode | % | printed | 10.31 | -25.27 | 1.894 | 69.64 | schematic | printed |
+| cal_time | us | at most 5 | 1.831 | 1.831 | 1.831 | 1.831 | schematic | met |
+| quiescent_power | mW | at most 70 | 63.67 |  |  |  | schematic | met |
+| bias_stability | deg | at least 45 | 67.76 | 85.09 | 70.53 | 55.80 | schematic | met |
+| model_psat | dB | -1 to 1 | -0.003541 | -0.001257 | -0.004761 | -0.005090 | model | met |
+| evm | % | at most 3 | 2.068 | 3.434 | 2.579 | 1.720 | model | stretch, missed |
+| logic_bench |  | at most 0 | 0 |  |  |  | RTL | met |
+| logic_reset |  | at most 0 | 0 |  |  |  | RTL | met |
+| flow_setup | ns | at least 0 | not run |  |  |  | routed logic | not run at every corner |
+| flow_hold | ns | at least 0 | not run |  |  |  | routed logic | not run at every corner |
+| flow_violations |  | at most 0 | not run |  |  |  | routed logic | not run at every corner |
 <!-- end of generated: results -->
 
 Gain and stability from 1 to 160 GHz (gain in the calibrated state, mu the
@@ -103,11 +127,64 @@ by about 11 % at 1 sigma. The row is judged at the nominal run. The
 calibration runs of the mismatch samples give:
 
 <!-- generated: quiescent -->
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 06:14 UTC, commit a07548f with local changes).
+
+| corner | runs | nominal, mW | lowest, mW | highest, mW | above 70 mW |
+|---|---|---|---|---|---|
+| tt | 9 | 63.7 | 57.3 | 81.9 | 1 |
+| slow_hot | 9 | 60.2 | 54.4 | 76.2 | 1 |
+| slow_cold | 9 | 32.3 | 29.3 | 40.9 | 0 |
+| fast_cold | 9 | 74.1 | 66.6 | 94.9 | 8 |
 <!-- end of generated: quiescent -->
 
 ## Real-number model
 
+The model (rtl/molvane_model.sv) is for system simulation: records too long
+for transistors, such as OFDM frames, and the calibration logic's testbench.
+It has two modules.
+
+- molvane_rf_model maps the complex envelope of the input to that of the
+  output. The envelope is in sqrt(W), so that P = I^2 + Q^2, the input being
+  the power delivered into the balun and the output the power into the
+  100 ohm differential load. The output amplitude (AM-AM) and the phase shift
+  (AM-PM) are straight lines in input amplitude between the points of a table.
+- molvane_cal_model maps the code to vbias by a table of the 64 codes, the
+  replica current by I = Is exp(vbias / nVT), the sense and reference drops
+  by their transresistances, and the comparator's decision by the difference
+  of the two plus the comparator's offset, after its decision time.
+
+Both tables are written at each corner by the model bench from the
+transistors: a short thermally settled stair at 79 GHz (the power bench's
+stair code, seven levels), gridded at 0.5 dB of input power, for the RF path,
+and a sweep of every code on the whole IP with a separate comparator run for
+the calibration chain. The replica law is fitted over six codes each side of
+the calibrated code. No parameter is typed in by hand.
+
+The RF model is valid over the stair's input range, from -14 dBm available
+to 3.5 dB of compression, at 79 GHz and for envelopes much slower than the
+HBTs' thermal time constant (about 5 ns), because the stair is thermally
+settled at each level. Below the first point the small-signal gain and phase
+hold. Above the last point the last point's output and phase shift hold, as
+in hard saturation, and the model counts each such sample. The model has no
+memory, so it does not show the bias networks' settling or self-heating
+within a symbol.
+
+psat_err_db compares the model's saturated output with the transistors' on
+the same stair, so it checks the table, its units and its interpolation, not
+an independent prediction. The EVM is for 64-QAM OFDM, 10 MHz wide
+(64 subcarriers at 156.25 kHz, 40 MS/s, a 64-sample cyclic prefix, 100
+symbols from a fixed seed), at 1 dBm average output power, after a single
+complex gain correction.
+
 <!-- generated: model -->
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 06:14 UTC, commit a07548f with local changes).
+
+| corner | Psat, transistors, dBm | Psat, model, dBm | model minus transistors, dB | EVM, % | bench CPU, s |
+|---|---|---|---|---|---|
+| tt | 16.17 | 16.17 | -0.004 | 2.07 | 386 |
+| slow_hot | 13.10 | 13.10 | -0.001 | 3.43 | 452 |
+| slow_cold | 13.48 | 13.47 | -0.005 | 2.58 | 504 |
+| fast_cold | 17.68 | 17.68 | -0.005 | 1.72 | 402 |
 <!-- end of generated: model -->
 
 ## Wiring estimates
