@@ -66,12 +66,14 @@ The datasheet (doc/datasheet.md) gives every row of the specification with
 its figure at each corner, the calibration sequence, the quiescent power over
 the mismatch samples, the real-number model and the plots. Its results table,
 repeated below, and its plots are written by `make datasheet` from the sign-off
-run that `make check` leaves in build/signoff/molvane. The whole IP is still
-simulated on the schematic cores; the rows of the drawn cores are judged in
-their own configurations (see Drawn cores).
+run that `make check` leaves in build/signoff/molvane; the committed tables
+come from `.ci/run` on a clean clone with an empty HOME, whose folder and
+commit the note under the table names. The whole IP is still simulated on
+the schematic cores; the rows of the drawn cores are judged in their own
+configurations (see Drawn cores).
 
 <!-- generated: results -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 06:14 UTC, commit a07548f with local changes).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
 
 | row | unit | limit | tt | slow_hot | slow_cold | fast_cold | figure from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -92,9 +94,9 @@ Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1
 | evm | % | at most 3 | 2.068 | 3.434 | 2.579 | 1.720 | model | stretch, missed |
 | logic_bench |  | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset |  | at most 0 | 0 |  |  |  | RTL | met |
-| flow_setup | ns | at least 0 | not run |  |  |  | routed logic | not run at every corner |
-| flow_hold | ns | at least 0 | not run |  |  |  | routed logic | not run at every corner |
-| flow_violations |  | at most 0 | not run |  |  |  | routed logic | not run at every corner |
+| flow_setup | ns | at least 0 | 8.600 |  |  |  | routed logic | met |
+| flow_hold | ns | at least 0 | 0.1116 |  |  |  | routed logic | met |
+| flow_violations |  | at most 0 | 0 |  |  |  | routed logic | met |
 <!-- end of generated: results -->
 
 The power bench also prints the drift of the bias nets and the device stress
@@ -231,6 +233,26 @@ the error against it.
   simulates the schematics with those estimates until the cores are put back.
 - Every run uses a charge tolerance of 1e-15, without which the carrier's
   turn-on at en stops the transient at slow_hot and fast_cold.
+
+## Model, logic and flow
+
+- The real-number model (rtl/molvane_model.sv) takes its tables at each
+  corner from the model bench, which runs a short settled stair and a sweep
+  of every code on the transistors, fits the AM-AM and AM-PM tables and the
+  calibration chain, and then runs the model in Icarus on the same stair and
+  on a 64-QAM OFDM signal. The datasheet gives its use and valid range.
+- The logic testbench (benches/logic_tb.sv) runs cal_search against the
+  model's calibration chain with cases of its own: targets near the bottom,
+  middle and top of the code range with comparator offsets of both signs,
+  targets outside the range, en dropped in every state and rst_n asserted
+  mid-search. It prints each failing case by name and the count of failures.
+- The reset test (benches/reset_tb.sv) holds rst_n low with the clock, en and
+  cmp unknown and counts every output bit that is unknown after reset.
+- flow/run.py takes cal_search through the kit's stock OpenROAD flow with
+  the slow and fast corners and a 5 % derate, then times the routed block at
+  both corners and counts routing DRC, antenna, unrouted, slew, capacitance
+  and fanout violations.
+- doc/faults.rst lists the four planted faults and what each one moves.
 
 ## Tools
 

@@ -79,7 +79,7 @@ Icarus and the flow rows from the routed logic. A range is the spread over the
 fixed-seed mismatch samples of that corner. Limits are the specification's.
 
 <!-- generated: results -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 06:14 UTC, commit a07548f with local changes).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
 
 | row | unit | limit | tt | slow_hot | slow_cold | fast_cold | figure from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -100,9 +100,9 @@ Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1
 | evm | % | at most 3 | 2.068 | 3.434 | 2.579 | 1.720 | model | stretch, missed |
 | logic_bench |  | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset |  | at most 0 | 0 |  |  |  | RTL | met |
-| flow_setup | ns | at least 0 | not run |  |  |  | routed logic | not run at every corner |
-| flow_hold | ns | at least 0 | not run |  |  |  | routed logic | not run at every corner |
-| flow_violations |  | at most 0 | not run |  |  |  | routed logic | not run at every corner |
+| flow_setup | ns | at least 0 | 8.600 |  |  |  | routed logic | met |
+| flow_hold | ns | at least 0 | 0.1116 |  |  |  | routed logic | met |
+| flow_violations |  | at most 0 | 0 |  |  |  | routed logic | met |
 <!-- end of generated: results -->
 
 Gain and stability from 1 to 160 GHz (gain in the calibrated state, mu the
@@ -123,11 +123,13 @@ settled at each level:
 The carrier's mirror reference is one npn13G2 instance against four CE
 instances, and the kit draws about 10 % of current mismatch for every
 instance, so the carrier current, and with it the quiescent power, spreads
-by about 11 % at 1 sigma. The row is judged at the nominal run. The
-calibration runs of the mismatch samples give:
+by about 11 % at 1 sigma. The row is judged at the nominal run, and the
+design aims at every tt sample within 70 mW, which one sample misses. A
+reference of more instances is the planned fix. The calibration runs of the
+mismatch samples give:
 
 <!-- generated: quiescent -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 06:14 UTC, commit a07548f with local changes).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
 
 | corner | runs | nominal, mW | lowest, mW | highest, mW | above 70 mW |
 |---|---|---|---|---|---|
@@ -177,14 +179,14 @@ symbols from a fixed seed), at 1 dBm average output power, after a single
 complex gain correction.
 
 <!-- generated: model -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci1/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 06:14 UTC, commit a07548f with local changes).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
 
 | corner | Psat, transistors, dBm | Psat, model, dBm | model minus transistors, dB | EVM, % | bench CPU, s |
 |---|---|---|---|---|---|
-| tt | 16.17 | 16.17 | -0.004 | 2.07 | 386 |
-| slow_hot | 13.10 | 13.10 | -0.001 | 3.43 | 452 |
-| slow_cold | 13.48 | 13.47 | -0.005 | 2.58 | 504 |
-| fast_cold | 17.68 | 17.68 | -0.005 | 1.72 | 402 |
+| tt | 16.17 | 16.17 | -0.004 | 2.07 | 357 |
+| slow_hot | 13.10 | 13.10 | -0.001 | 3.43 | 418 |
+| slow_cold | 13.48 | 13.47 | -0.005 | 2.58 | 440 |
+| fast_cold | 17.68 | 17.68 | -0.005 | 1.72 | 338 |
 <!-- end of generated: model -->
 
 ## Wiring estimates
