@@ -178,6 +178,15 @@ def model_table(run):
 
 
 # PLOTS
+def finish(figure, axes, path, columns=1):
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7, ncol=columns)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_sparam(run, path):
     figure, (left, right) = plt.subplots(1, 2, **FIGURE)
     for corner in CORNERS:
@@ -194,12 +203,7 @@ def plot_sparam(run, path):
     left.set(xlabel="frequency, GHz", ylabel="S21, dB", title="gain, calibrated")
     right.set(xlabel="frequency, GHz", ylabel="mu", title="lowest mu, three bias states")
     right.axhline(1, color="k", linewidth=0.8)
-    for axis in (left, right):
-        axis.grid(True, linewidth=0.3)
-        axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, (left, right), path)
 
 
 def read_levels(folder, name):
@@ -221,12 +225,7 @@ def plot_power(run, path):
         right.plot(levels["pin_dbm"], levels["pae_pct"], marker=".", label=corner)
     left.set(xlabel="Pin, dBm", ylabel="Pout, dBm", title="output power")
     right.set(xlabel="Pin, dBm", ylabel="PAE, %", title="power-added efficiency")
-    for axis in (left, right):
-        axis.grid(True, linewidth=0.3)
-        axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, (left, right), path)
 
 
 def plot_ampm(run, path):
@@ -236,11 +235,7 @@ def plot_ampm(run, path):
         phase = np.degrees(np.unwrap(np.radians(levels["phase_deg"])))
         axis.plot(levels["pout_dbm"], phase - phase[0], marker=".", label=corner)
     axis.set(xlabel="Pout, dBm", ylabel="phase change, deg", title="AM-PM")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, (axis,), path)
 
 
 def plot_calibration(run, path):
@@ -254,12 +249,7 @@ def plot_calibration(run, path):
         bottom.plot(time, np.real(plot["v(xdut.xanalog.vbias)"]), label=corner)
     top.set(ylabel="code", title="calibration from enable (en rises at 0.2 us)")
     bottom.set(xlabel="time, us", ylabel="vbias, V")
-    for axis in (top, bottom):
-        axis.grid(True, linewidth=0.3)
-        axis.legend(fontsize=7, ncol=4)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, (top, bottom), path, columns=4)
 
 
 PLOTS = {"doc/datasheet_sparam.png": plot_sparam, "doc/datasheet_power.png": plot_power,
@@ -268,10 +258,15 @@ PLOTS = {"doc/datasheet_sparam.png": plot_sparam, "doc/datasheet_power.png": plo
 
 # DOCUMENTS
 def provenance(run):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+    """Where the figures come from: the run's folder and the commit of the checkout that holds it."""
+    top = subprocess.run(["git", "rev-parse", "--show-toplevel"], cwd=run, text=True,
+                         capture_output=True).stdout.strip()
+    if not top:
+        raise DatasheetError(f"{run} is not inside a checkout, so its commit is not known")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=top, text=True,
                             capture_output=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "benches", "rfmeas", "rtl",
-                            "spice", "xschem", "layout", "signoff", "flow"], cwd=ROOT).returncode
+                            "spice", "xschem", "layout", "signoff", "flow"], cwd=top).returncode
     if dirty:
         commit += " with local changes"
     made = datetime.fromtimestamp((run / "spec" / "values.csv").stat().st_mtime, timezone.utc)
