@@ -1,4 +1,6 @@
 * Molvane calibration from enable, RF off
+* benches/dtemp.py runs this deck with self-heating off and each HBT's dtemp
+* set from its own dissipation at the en-high operating point.
 
 .include $ROOT/spice/molvane.sp
 

@@ -32,6 +32,11 @@ xdut rf_in rf_outp rf_outn vcc vdd 0 iref en_d code5_d code4_d code3_d code2_d c
 + cmp_clk_d cmp molvane_analog
 xload_cmp cmp_n cmp vdd 0 sg13g2_inv_1
 
+* Each ac run solves the operating point again, and with the drawn carrier each
+* one steps gmin. KLU took the slow_hot run from about 300 to 39 CPU s with the
+* same margins.
+.options klu
+
 .control
 * Each probe is a 0 V source from the loop's driving node (+) into the loop
 * and a 0 A source that draws current from one of its two nodes, the far

@@ -1,4 +1,6 @@
 * Molvane auxiliary bias at mid code, before trim
+* benches/dtemp.py runs this deck with self-heating off and each HBT's dtemp
+* set from its own dissipation at the en-high operating point.
 
 .include $ROOT/spice/molvane.sp
 

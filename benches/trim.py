@@ -65,8 +65,12 @@ def apply(ngspice, code, supply):
     ngspice.run(commands)
 
 
-def search(ngspice, supply, instance="xdut", sense="sense", ref="ref"):
-    """The six-step search, b5 first; the found code stays applied and is returned."""
+def search(ngspice, supply, instance="xdut", sense="sense", ref="ref", hierarchy=None):
+    """The six-step search, b5 first; the found code stays applied and is returned.
+
+    With a hierarchy, each trial's operating point also sets every junction's
+    rise from its own dissipation, so the search doubles as settling passes.
+    """
     sense_node, ref_node = f"v({instance}.{sense})", f"v({instance}.{ref})"
     code = 0
     for bit in reversed(range(BITS)):
@@ -75,6 +79,8 @@ def search(ngspice, supply, instance="xdut", sense="sense", ref="ref"):
         lines = ngspice.run(["op", f"print {sense_node} {ref_node}"])
         if printed(lines, sense_node) <= printed(lines, ref_node):
             code = trial
+        if hierarchy is not None:
+            heat(ngspice, hierarchy)
     apply(ngspice, code, supply)
     return code
 
@@ -89,6 +95,15 @@ def set_rise(ngspice, hierarchy, rise):
                  for device, value in zip(hierarchy.hbts, rise)])
 
 
+def heat(ngspice, hierarchy):
+    """Each npn13G2's dtemp set from its dissipation at the present operating point."""
+    rth = thermal_resistance([float(device.params.get("nx", 1)) for device in hierarchy.hbts])
+    power = ngspice.values([dissipation(device) for device in hierarchy.hbts])
+    rise = rth * np.array([power[dissipation(device)] for device in hierarchy.hbts])
+    set_rise(ngspice, hierarchy, rise)
+    return rise
+
+
 def settle_rise(ngspice, hierarchy, passes=4):
     """Operating points with each junction's rise set from its own dissipation.
 
@@ -96,13 +111,10 @@ def settle_rise(ngspice, hierarchy, passes=4):
     takes every HBT's dissipation and sets its dtemp to that times its
     thermal resistance. A last .op leaves the circuit at the final rises.
     """
-    rth = thermal_resistance([float(device.params.get("nx", 1)) for device in hierarchy.hbts])
     rise = np.zeros(len(hierarchy.hbts))
     for _ in range(passes):
         ngspice.run(["op"])
-        power = ngspice.values([dissipation(device) for device in hierarchy.hbts])
-        rise = rth * np.array([power[dissipation(device)] for device in hierarchy.hbts])
-        set_rise(ngspice, hierarchy, rise)
+        rise = heat(ngspice, hierarchy)
     ngspice.run(["op"])
     return rise
 

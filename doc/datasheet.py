@@ -73,7 +73,10 @@ def origin(spec, netlists):
         return "routed logic"
     if "extracted" in netlists:
         return "extracted"
-    return "cores extracted" if drawn_cells() else "schematic"
+    drawn = sorted(drawn_cells())
+    if not drawn:
+        return "schematic"
+    return "cores extracted" if len(drawn) > 1 else f"{drawn[0]} extracted"
 
 
 def number(value):

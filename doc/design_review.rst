@@ -242,3 +242,131 @@ README and in signoff/pending.
      - The power bench prints vcb_peak_v, vce_ce_peak_v, vbe_aux_reverse_v
        and lv_max_v at Psat.
      - power at every corner
+
+Review of the drawn cores
+-------------------------
+
+Both cores were drawn and passed DRC and LVS, but neither could be put back
+into the whole IP. Their netlists, layout scripts, put-back attempts and a
+whole sign-off run were reviewed, and the revised plan (one base bar a side
+for the auxiliary, the put-back procedure, the analog configurations on the
+drawn cores alone, the dtemp scheme for the whole IP's transients) was then
+reviewed again by hand calculation at the worst corners. R11 to R13, R19 and
+R21 concern the auxiliary, which keeps its schematic in the whole IP until it
+is redrawn with one base bar a side; their runs come with that redraw and are
+listed as not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Each of the 48 auxiliary units had its own DC block and rppd feed, so
+       the extraction put 71.5 fF on the input and 139 fF on the base nodes
+       a side. The base drive near Psat came out 5 dB low and 38 degrees
+       late, and at slow_hot the power bench gave 10.74 dBm and zcar_ratio
+       0.985 against 13.14 dBm and 0.790 on the schematic.
+     - blocks psat, pae_backoff and function with the drawn auxiliary
+     - 48 Nx = 1 units on one base bar a side, fed by four DC blocks on a
+       short tree and one rppd feed at the bar's centre.
+     - not run yet: power at every corner with the redrawn auxiliary put
+       back, and aux_iq with mismatch on its new schematic (pending row
+       put_back_aux_core)
+   * - R12
+     - The put-back attempts retuned only the auxiliary's output feed; its
+       input match and offset_in stayed tuned for the schematic.
+     - blocks function after put-back
+     - The put-back retunes the input match and offset_in by the base
+       drive's amplitude and phase at Psat, then the output feed.
+     - not run yet: power at every corner after the auxiliary's put-back,
+       with the retuned values stated in the RF level
+   * - R13
+     - Each row of auxiliary CE collectors reached the CB group through a
+       Metal2 strap 119 um long, which a capacitance-only extraction cannot
+       see. The 42 pH cascode-base run had no bypass at the CB bases.
+     - blocks function; hidden from the sign-off
+     - CB devices in line with the CE units, the mid node a short wide
+       plate, no signal run inside a core longer than about 15 um, and a
+       damped bypass at the CB group.
+     - not run yet: the redrawn auxiliary's floorplan and power at slow_hot
+       with it. The carrier's runs are within the limit (see R14 row's runs)
+   * - R14
+     - With the drawn carrier, calibrate and midcode failed their operating
+       point, because the extraction's floating resistor-body nets and HBT
+       self-heating together sent the thermal nodes to NaN.
+     - blocks the carrier's put-back
+     - The whole IP's transients run with self-heating off and each HBT's
+       dtemp set from its own dissipation at the en-high operating point.
+     - calibrate and midcode (benches/dtemp.py) at every corner with the
+       drawn carrier, with mismatch for calibrate, in CI. On the schematic at
+       tt the dtemp run gave the self-heated run's code (30), pq_mw 63.492
+       against 63.491 and aux_iq_err_pct -1.546 against -1.590, because its
+       ideal search settles the auxiliary's rise one code above. The bench
+       checks that every HBT's mismatch draw is the same in its operating
+       point and its transient.
+   * - R15
+     - The analog configurations' bench also simulated the undrawn DAC,
+       replica and comparator, so signoff held gain and mu as met only on the
+       schematic.
+     - blocks the drawn cores' sign-off
+     - The cores' sparam bench holds the two drawn cores and the passives.
+       The auxiliary's vbias comes from a bench source behind the DAC's
+       output resistance at that corner, searched to the target current.
+     - carrier_core.toml and aux_core.toml end SIGNOFF PASS in CI
+       (benches/core_sparam.py)
+   * - R16
+     - With the drawn carrier the mirror's phase margin at fast_cold fell to
+       49.3 degrees, as ref_base and bias picked up capacitance to vcc and
+       casc_damp. The auxiliary's rings and dummies reached gnd only through
+       the substrate.
+     - bias_stability at fast_cold; an ideal ground assumed
+     - ref_base and bias are routed clear of vcc and casc_damp. Rings,
+       dummies and taps are strapped to ground metal.
+     - loops at every corner with the drawn carrier in CI (61.0 degrees at
+       fast_cold before the sign-off run, against 49.3); LVS of the carrier.
+       The auxiliary's straps come with its redraw (not run yet)
+   * - R17
+     - One reference instance against four CE instances spread the
+       quiescent power to 81.9 mW in one tt mismatch sample.
+     - yield; no locked row
+     - The reference is two Nx = 1 instances, one a side beside the RF
+       groups, so the mirror ratio spreads about 8.7 % at 1 sigma instead of
+       11 %. A larger rhigh share in the reference resistor lowers the
+       carrier current at 27 C by about 10 % while slow_hot keeps its own.
+     - calibrate's pq_mw for every mismatch sample, in the datasheet's
+       quiescent table
+   * - R18
+     - Claimed that whole-IP rows would be held as schematic once a core is
+       drawn. A probe configuration showed they pass, with 'schematic'
+       written in values.csv.
+     - not a fault; a labelling trap
+     - none to the design. The datasheet and README mark each figure whose
+       bench holds the drawn carrier 'carrier extracted'.
+     - the whole IP's sign-off run in CI and the datasheet written from it
+   * - R19
+     - One DC block at the centre of a shared base bar drives the end units
+       of 12 about 22% harder than the centre ones.
+     - Psat and device current density, hidden from the sign-off
+     - Four taps a side, one per group of six units, each with its own DC
+       block.
+     - not run yet: the redrawn auxiliary's floorplan with its tap lengths,
+       power at slow_hot and fast_cold
+   * - R20
+     - The dtemp stair is checked only by the self-heated hold, which could
+       not run on the extracted cores, and no slow_hot hold had finished.
+     - Psat at slow_hot unverified
+     - The hold's own netlist drops the floating resistor-body nets, and the
+       slow_hot hold is recorded on the extracted cores.
+     - not run yet: ``make hold`` at slow_hot on both extracted cores
+   * - R21
+     - A 110 ohm bar feed becomes about 123 ohm at slow_hot and drops
+       5.2 mV at full drive on top of vbias's own sag.
+     - function and Psat at slow_hot, minor
+     - The feed is sized at slow_hot, and the power bench states the bar's
+       drift with vbias's.
+     - not run yet: power at slow_hot with the redrawn auxiliary

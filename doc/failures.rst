@@ -304,3 +304,56 @@ Model, logic and flow
   runs its stair and its chain sweep side by side, and calibrate stops at
   3 us instead of 4, reading the quiescent state from 2.4 us, about 0.4 us
   after done.
+
+Carrier put back
+----------------
+
+- **Reference with emitter degeneration.** Four reference devices at a
+  quarter of the CE current density, or two at half, over a shared rppd
+  emitter resistor made the mirror ratio follow Iref x Re / VT: the carrier
+  current rose 29 % at fast_cold (95.6 mW) and fell 35 % at slow_hot. The
+  reference has no degeneration, and its current scales with its number of
+  instances.
+- **Four reference devices.** The carrier current's mismatch fell to 3.7 %
+  at 1 sigma, but the mirror's dominant pole moved with the reference
+  current, to a 1.0 GHz crossover and 28.7 degrees at fast_cold on the
+  schematic. The reference is two Nx = 1 instances and Cref was doubled.
+- **Sense resistors cut to 1.5 kohm.** The mirror then had 62 degrees, but
+  the base-current offset across Rsense that raises the hot current was lost,
+  and the carrier current fell 13 % at slow_hot. Rsense stays at 5.3 kohm,
+  and Csense went from 37.5 to 10 fF instead.
+- **One large Cref.** A single 110 x 61 um MIM capacitor broke the kit's
+  rule of at most 5625 um2 of MIM a device (MIM.g). Cref is two 55 x 61 um
+  devices with their top plates joined by a wide TopMetal1 bridge, since the
+  top plate is inset 0.41 um and a narrow bridge left them apart in LVS.
+- **Reference pair and Csense drawn too close.** The pair sat 0.22 um from
+  Rsense's pSD and EXTBlock, a small cmim's inset top plate left a TopMetal1
+  notch at its lead, and Csense stood 1.38 um from the vcasc TopMetal1
+  against 1.64 um. The pair moved up 0.37 um and Csense's lead onto its
+  plate, away from vcasc.
+- **cb pin moved.** One intermediate floorplan put the cb pin 7 um from the
+  follower, which would have lengthened the cascode-base run. Csense moved
+  outside the cb plate and the pin went back to its place.
+- **Logic bridge in the calibration's operating point.** The first dtemp
+  operating point fed the trim search's code through an adc_bridge into the
+  logic's output bridge, and with event-driven nodes in the loop every .op
+  was solved twice. The operating-point deck ties the bridge's outputs to
+  the trim sources through 1 ohm instead; only V, R and A statements differ
+  from the transient deck, so both see the same mismatch draws.
+- **KLU in calibrate.** KLU cut a calibrate run with the drawn carrier from
+  about 200 to 100 CPU s with the same figures, but the transient's
+  operating point then failed on a singular matrix in 3 of 8 tt samples at
+  the default pivot threshold, at slow_hot with pivrel 1e-2, and at tt and
+  slow_cold with 0.5. calibrate and midcode keep the default solver.
+- **Loops with the drawn carrier.** Each of the loops bench's eight ac runs
+  solves the operating point again through gmin stepping with the drawn
+  carrier, and one run at slow_hot took about 300 to 600 CPU s. With KLU it
+  took 39 CPU s and gave the same margins.
+- **Carrier feed at 200 pH.** Sweeps at slow_hot with the drawn carrier
+  (170 to 260 pH) first set the retuned inverter feed at 200 pH, where S21,
+  Psat and zcar_ratio each kept margin in the whole IP. With the reference
+  of two instances, which lowers the carrier current 17 % at slow_cold, and
+  both drawn cores in carrier_core's configuration, the gain row then read
+  2.886 dB at slow_cold against 3. The feed is 230 pH, which gives 3.31 dB
+  there and 3.58 dB at slow_hot, with zcar_ratio 0.777 at slow_hot in the
+  whole IP (signoff sim sparam and power, scratch copies of this revision).

@@ -23,9 +23,8 @@ BASE_END = 34.3
 DROP = -8.0
 CASCODE_X = -18.0
 CENTRE_X = 125.0
-MIRROR_X = 280.0
+MIRROR_X = 301.5
 BUS = (-28.2, -26.6)           # ground bus along the bottom edge
-LINE_SENSE = (-4.3, -3.7)
 LINE_VCC = (-2.9, -2.1)
 LINE_REF = (-1.5, -0.7)
 LINE_BIAS = (-0.1, 0.7)
@@ -174,35 +173,59 @@ def rf_side(core, name):
     core.stack("Metal3", "Metal5", 39.4, 8.4, 40.2, 15.68)
 
 
-def reference(core):
-    core.place("npn13G2", 43.5, 0, Nx=1)                           # Qref
+def reference_device(core):
+    # One reference device a side, beside that side's RF groups, so that the
+    # pair averages the heat of both sides.
+    core.place("npn13G2", 45.15, 8.9, Nx=1)                       # Qref1, Qref2
 
-    # SENSE NODE TO CSENSE
-    core.rect("Metal1", 44.0, -1.26, 48.23, -1.02)
-    core.stack("Metal1", "Metal3", 47.3, -3.0, 48.23, -2.4)
-    core.rect("Metal3", 47.3, DROP + LINE_SENSE[0], 48.23, -2.4)
-    core.cuts("Via3", 47.3, DROP + LINE_SENSE[0], 48.23, DROP + LINE_SENSE[1])
+    # BASE TO THE SENSE RESISTORS
+    core.rect("Metal1", 45.6, 0.0, 46.1, 7.88)
+    core.rect("Metal1", 45.6, 0.0, 48.23, 0.5)
 
     # COLLECTOR TO THE REF LINE
-    core.rect("Metal1", 43.0, 1.01, 44.0, 1.7)
-    core.stack("Metal1", "Metal3", 43.0, 1.2, 44.0, 1.7)
-    core.rect("Metal3", 43.0, DROP + LINE_REF[0], 44.0, 1.7)
-    core.cuts("Via3", 43.0, DROP + LINE_REF[0], 44.0, DROP + LINE_REF[1])
+    core.rect("Metal1", 41.2, 9.91, 46.075, 10.67)
+    core.stack("Metal1", "Metal3", 41.2, 9.91, 42.0, 10.67)
+    core.rect("Metal3", 41.2, 0.0, 42.0, 10.67)
 
-    # EMITTER DOWN TO THE BUS
-    core.rect("Metal2", 44.425, -0.785, 46.5, 0.77)
-    core.cuts("Via2", 45.5, -0.785, 46.5, 0.77)
-    core.rect("Metal3", 45.5, DROP + BUS[0], 46.5, 0.77)
-    core.stack("Metal1", "Metal3", 45.5, DROP + BUS[0], 46.5, DROP + BUS[1])
+    # EMITTER TO THE GROUND STRAP
+    core.rect("Metal2", 46.075, 8.115, 48.0, 9.67)
+    core.cuts("Via2", 47.2, 8.115, 48.0, 9.67)
+    core.rect("Metal3", 47.2, 0.0, 48.0, 9.67)
+
+
+def reference(core):
+    with core.frame(pya.DCplxTrans()):
+        reference_device(core)
+    with core.frame(pya.DCplxTrans(1, 0, True, 0, 0)):
+        reference_device(core)
+
+    core.cuts("Via3", 41.2, DROP + LINE_REF[0], 42.0, DROP + LINE_REF[1])
+    core.rect("Metal3", 47.2, DROP + BUS[0], 48.0, 0.0)
+    core.stack("Metal1", "Metal3", 47.2, DROP + BUS[0], 48.0, DROP + BUS[1])
+
+    # CSENSE BESIDE THE PAIR
+    # The sense node stays beside the pair, so it has no line of its own to
+    # load it or to couple it to vcc and casc_damp.
+    core.place("cmim", 49.6, 6.6, w="2.6u", l="2.6u")
+    core.rect("Metal1", 48.23, 4.32, 51.0, 4.78)
+    core.stack("Metal1", "Metal5", 49.9, 4.4, 51.0, 5.6)
+    core.rect("Metal5", 49.64, 4.3, 51.45, 5.7)
+    core.cuts("TopVia1", 49.64, 4.3, 51.45, 5.8)
+    core.rect("TopMetal1", 49.64, 4.2, 51.45, 7.5)
+    core.rect("Metal5", 46.9, 8.0, 49.6, 9.5)
+    core.stack("Metal3", "Metal5", 47.2, 8.0, 48.0, 9.5)
 
     # BASE FEEDS TO THE BIAS LINE
     core.rect("Metal3", 38.1, DROP + LINE_BIAS[0], 39.1, 0.0)
     core.cuts("Via3", 38.1, DROP + LINE_BIAS[0], 39.1, DROP + LINE_BIAS[1])
 
     # CB PLATE
-    # One Metal5 plate over Qref and the sense and bias risers joins both Rstop
-    # halves to cb, to keep the common cascode-base run short and wide.
-    core.rect("Metal5", 38.3, -15.68, 48.0, 15.68)
+    # One Metal5 plate over the reference pair joins both Rstop halves to cb,
+    # to keep the common cascode-base run short and wide. It steps around the
+    # ground tie of Csense.
+    core.rect("Metal5", 38.3, -15.68, 46.5, 15.68)
+    core.rect("Metal5", 46.5, -15.68, 48.0, 7.6)
+    core.rect("Metal5", 46.5, 9.9, 48.0, 15.68)
     core.port("Metal5", "cb", 47.0, -0.8, 48.0, 0.8)
 
 
@@ -222,27 +245,20 @@ def centre(core):
     core.rect("Metal2", -0.5, -5.6, 1.2, -5.0)
     core.rect("Metal1", -0.9, -11.2, 0.9, -8.66)
 
-    # CSENSE
-    core.place("cmim", -2.5, -25.5, w="5u", l="5u")
-    core.rect("TopMetal1", 0.6, -21.0, 2.48, -17.5)
-    core.rect("Metal5", 0.6, -19.6, 2.48, -17.6)
-    core.cuts("TopVia1", 0.6, -19.6, 2.48, -17.5)
-    core.stack("Metal4", "Metal5", 1.0, -19.3, 2.1, -17.9)
-    core.rect("Metal4", 1.0, -19.3, 2.1, LINE_SENSE[1])
-    core.stack("Metal2", "Metal5", -0.9, -24.0, -0.1, -22.0)
-    core.rect("Metal2", -0.9, BUS[0] + 0.2, -0.1, -22.0)
-    core.cuts("Via1", -0.9, BUS[0] + 0.2, -0.1, BUS[1] - 0.2)
-
     core.ptap(2.5, BUS[0] + 0.2)
     core.port("Metal1", "gnd", -3.0, BUS[0], -1.5, BUS[1])
 
 
 def mirror_bias(core):
     # CREF OVER THE BLOCK
-    # Its bottom plate is gnd, so it shields the bias parts drawn under it.
+    # Its bottom plate is gnd, so it shields the bias parts drawn under it. It
+    # is two cmim of 55 x 61 um, because the kit allows at most 5625 um2 of MIM
+    # in one device.
     right = -58.6
-    core.place("cmim", right - 88.5, -26.6, w="88.5u", l="38u")     # Cref
-    core.stack("Metal1", "Metal5", right - 88.0, -27.1, right - 1.0, -26.7)
+    for left in (right - 55.0, right - 111.6):
+        core.place("cmim", left, -26.6, w="55u", l="61u")           # Cref
+    core.rect("TopMetal1", right - 58.5, -2.0, right - 53.5, 0.0)
+    core.stack("Metal1", "Metal5", right - 111.1, -27.1, right - 1.0, -26.7)
     core.rect("TopMetal1", right - 1.0, -2.0, -55.0, 0.0)
     core.rect("Metal5", -57.7, -2.0, -55.0, 0.0)
     core.cuts("TopVia1", -57.7, -2.0, -55.0, 0.0)
@@ -253,11 +269,11 @@ def mirror_bias(core):
     core.stack("Metal1", "Metal4", -64.5, LINE_REF[0], -63.5, LINE_REF[1])
     core.rect("Metal1", -64.3, -11.25, -63.7, LINE_REF[0])
     core.rect("Metal2", -64.6, -27.1, -63.4, -11.73)
-    core.place("rhigh", -72.0, -11.0, w="3u", l="1.1u", b=0)       # Rref_high
+    core.place("rhigh", -72.0, -11.0, w="3.2u", l="1.1u", b=0)     # Rref_high
     core.rect("Metal1", -70.0, -11.49, -64.9, -11.15)
     core.rect("Metal1", -71.5, -9.75, -70.5, -7.63)
-    core.place("rppd", -72.0, -7.5, w="2u", l="3.5u", b=0)         # Rref_ppd
-    core.rect("Metal1", -71.5, -3.87, -70.5, LINE_VCC[1])
+    core.place("rppd", -72.0, -7.5, w="4u", l="1u", b=0)           # Rref_ppd
+    core.rect("Metal1", -71.5, -6.37, -70.5, LINE_VCC[1])
     core.stack("Metal1", "Metal4", -71.5, LINE_VCC[0], -70.5, LINE_VCC[1])
 
     # ENABLE SHUNT
@@ -370,13 +386,24 @@ def main(path):
 
     # SUPPLY, BIAS AND GROUND LINES
     with core.frame(pya.DCplxTrans(0, DROP)):
-        core.rect("Metal4", 47.3, LINE_SENSE[0], CENTRE_X + 2.1, LINE_SENSE[1])
         core.rect("Metal4", CASCODE_X + 84.0, LINE_VCC[0], MIRROR_X - 70.5, LINE_VCC[1])
-        core.rect("Metal4", 43.0, LINE_REF[0], MIRROR_X - 55.2, LINE_REF[1])
-        core.rect("Metal4", 38.1, LINE_BIAS[0], MIRROR_X - 110.0, LINE_BIAS[1])
+        core.rect("Metal4", 41.2, LINE_REF[0], MIRROR_X - 55.2, LINE_REF[1])
+        core.rect("Metal4", 38.1, LINE_BIAS[0], 74.0, LINE_BIAS[1])
+        core.rect("Metal4", 107.0, LINE_BIAS[0], MIRROR_X - 110.0, LINE_BIAS[1])
         core.rect("Metal1", -52.6, BUS[0], MIRROR_X - 55.0, BUS[1])
         core.rect("Metal1", -45.0, BUS[1], -43.0, -17.5)
         core.rect("Metal1", -24.0, BUS[1], -22.0, 7.0)
+
+    # BIAS UNDER CCASC_BYPASS
+    # Under the bypass the bias line drops to Metal2 below a grounded Metal3
+    # strip, so that casc_damp on the plate above does not load it.
+    with core.frame(pya.DCplxTrans(0, DROP)):
+        core.stack("Metal2", "Metal4", 73.0, LINE_BIAS[0], 74.0, LINE_BIAS[1])
+        core.rect("Metal2", 73.0, LINE_BIAS[0], 108.0, LINE_BIAS[1])
+        core.stack("Metal2", "Metal4", 107.0, LINE_BIAS[0], 108.0, LINE_BIAS[1])
+        core.rect("Metal3", 74.6, LINE_BIAS[0] - 0.5, 106.4, LINE_BIAS[1] + 0.5)
+        core.rect("Metal3", 105.6, BUS[0], 106.4, LINE_BIAS[0] - 0.5)
+        core.stack("Metal1", "Metal3", 105.6, BUS[0], 106.4, BUS[1])
 
     core.write(path)
 

@@ -33,6 +33,7 @@ class Corner:
 # HIERARCHY
 DUT_NODES = ["rf_in", "rf_outp", "rf_outn", "vcc", "vdd", "0", "iref", "en_d", "code5_d", "code4_d",
              "code3_d", "code2_d", "code1_d", "code0_d", "cmp_clk_d", "cmp"]
+DOHERTY_NODES = ["rf_in", "rf_outp", "rf_outn", "vbias", "vcc", "0", "en"]
 
 
 def leaf_netlists():
@@ -47,29 +48,13 @@ def leaf_netlists():
     return found + [kit]
 
 
-class Hierarchy:
-    """Nets, probes and devices inside molvane_analog, found from the netlists by port name."""
+class Doherty:
+    """Nets, probes and devices of one doherty instance, found from the netlists by port name."""
 
-    def __init__(self, top=ROOT / "spice" / "molvane.sp", cells=None, instance="xdut",
-                 nodes=DUT_NODES):
-        cells = leaf_netlists() if cells is None else cells
-        subckts = read_subckts(*cells, top)
+    def __init__(self, subckts, path, nodes):
         self.subckts = subckts
-        top_net = _scope(subckts, "molvane_analog", instance, nodes)
-
-        replica = instances(subckts, "molvane_analog", "replica")
-        if len(replica) != 1:
-            raise NetlistError("molvane_analog must hold one replica")
-        replica_ports = port_nets(subckts, "replica", replica[0][1])
-        self.sense = top_net(replica_ports["sense"])
-        self.ref = top_net(replica_ports["ref"])
-
-        doherty = instances(subckts, "molvane_analog", "doherty")
-        if len(doherty) != 1:
-            raise NetlistError("molvane_analog must hold one doherty")
-        name, doherty_nodes = doherty[0]
-        self.doherty = f"{instance}.{name}"
-        doherty_net = _scope(subckts, "doherty", self.doherty, [top_net(node) for node in doherty_nodes])
+        self.doherty = path
+        doherty_net = _scope(subckts, "doherty", path, nodes)
         self.ground = {node for node in subckts["doherty"][0] + ["0"] if doherty_net(node) == "0"}
 
         carrier = instances(subckts, "doherty", "carrier_core")
@@ -78,45 +63,52 @@ class Hierarchy:
             raise NetlistError("doherty must hold one carrier_core and one aux_core")
         carrier_name, carrier_ports = carrier[0][0], port_nets(subckts, "carrier_core", carrier[0][1])
         aux_name, aux_ports = auxiliary[0][0], port_nets(subckts, "aux_core", auxiliary[0][1])
-        self.carrier_path = f"{self.doherty}.{carrier_name}"
-        self.aux_path = f"{self.doherty}.{aux_name}"
+        self.carrier_path = f"{path}.{carrier_name}"
+        self.aux_path = f"{path}.{aux_name}"
 
         self.vbias = doherty_net(aux_ports["vbias"])
         self.cascode_bases = [doherty_net(carrier_ports["cb"]), doherty_net(aux_ports["cb"])]
 
         carrier_out = [carrier_ports["outp"], carrier_ports["outn"]]
         self.carrier_nodes = [doherty_net(node) for node in carrier_out]
-        self.carrier_currents = [self._currents_into(subckts, self.doherty, node, carrier_name)
+        self.carrier_currents = [self._currents_into(subckts, path, node, carrier_name)
                                  for node in carrier_out]
 
         aux_emitters = [node for port, node in aux_ports.items() if port.startswith("ve")]
-        self.aux_emitter = self._return_current(subckts, self.doherty, aux_emitters, aux_name)
+        self.aux_emitter = self._return_current(subckts, path, aux_emitters, aux_name)
         carrier_emitters = [node for port, node in carrier_ports.items() if port.startswith("ve")]
-        self.carrier_emitter = self._return_current(subckts, self.doherty, carrier_emitters,
-                                                    carrier_name)
+        self.carrier_emitter = self._return_current(subckts, path, carrier_emitters, carrier_name)
         self.carrier_bias = f"{self.carrier_path}.bias"
 
         # DEVICES
-        self.devices = list(devices(subckts, "molvane_analog", instance, nodes))
-        self.hbts = [device for device in self.devices if device.cell == "npn13g2"]
-        self.lv_mos = [device for device in self.devices if device.cell.startswith("sg13_lv_")]
-        if not self.hbts:
-            raise NetlistError("no npn13G2 in molvane_analog")
+        self._take_devices(devices(subckts, "doherty", path, nodes), "doherty")
 
-        def core_groups(path, ports):
+        def core_groups(core, ports):
             emitters = {doherty_net(node) for port, node in ports.items() if port.startswith("ve")}
             outputs = {doherty_net(ports["outp"]), doherty_net(ports["outn"])}
-            inside = [device for device in self.hbts if device.path.startswith(path + ".")]
+            inside = [device for device in self.hbts if device.path.startswith(core + ".")]
             common_emitter = [device for device in inside if device.terminals["e"] in emitters]
             common_base = [device for device in inside if device.terminals["c"] in outputs]
             if not common_emitter or not common_base:
-                raise NetlistError(f"{path}: no common-emitter or no common-base npn13G2 "
+                raise NetlistError(f"{core}: no common-emitter or no common-base npn13G2 "
                                    f"found from its ve and out ports")
             return common_emitter, common_base
 
         self.carrier_ce, self.carrier_cb = core_groups(self.carrier_path, carrier_ports)
         self.aux_ce, self.aux_cb = core_groups(self.aux_path, aux_ports)
         self.carrier_bases = sorted({device.terminals["b"] for device in self.carrier_ce})
+
+    @classmethod
+    def alone(cls, cells, top=ROOT / "spice" / "doherty.sp", instance="xdut", nodes=DOHERTY_NODES):
+        """The doherty instantiated at the top of a bench deck, with no other block of the IP."""
+        return cls(read_subckts(*cells, top), instance, nodes)
+
+    def _take_devices(self, found, cell):
+        self.devices = list(found)
+        self.hbts = [device for device in self.devices if device.cell == "npn13g2"]
+        self.lv_mos = [device for device in self.devices if device.cell.startswith("sg13_lv_")]
+        if not self.hbts:
+            raise NetlistError(f"no npn13G2 in {cell}")
 
     @staticmethod
     def _series_resistor(subckts, cell, port):
@@ -186,6 +178,32 @@ class Hierarchy:
         return [(f"@r.{path}.{name}.{resistor}[i]", sign)]
 
 
+class Hierarchy(Doherty):
+    """Nets, probes and devices inside molvane_analog, found from the netlists by port name."""
+
+    def __init__(self, top=ROOT / "spice" / "molvane.sp", cells=None, instance="xdut",
+                 nodes=DUT_NODES):
+        cells = leaf_netlists() if cells is None else cells
+        subckts = read_subckts(*cells, top)
+        top_net = _scope(subckts, "molvane_analog", instance, nodes)
+
+        replica = instances(subckts, "molvane_analog", "replica")
+        if len(replica) != 1:
+            raise NetlistError("molvane_analog must hold one replica")
+        replica_ports = port_nets(subckts, "replica", replica[0][1])
+        self.sense = top_net(replica_ports["sense"])
+        self.ref = top_net(replica_ports["ref"])
+
+        doherty = instances(subckts, "molvane_analog", "doherty")
+        if len(doherty) != 1:
+            raise NetlistError("molvane_analog must hold one doherty")
+        name, doherty_nodes = doherty[0]
+        super().__init__(subckts, f"{instance}.{name}", [top_net(node) for node in doherty_nodes])
+
+        # DEVICES
+        self._take_devices(devices(subckts, "molvane_analog", instance, nodes), "molvane_analog")
+
+
 def _scope(subckts, cell, path, nodes):
     """Flattened name of a net of one instance, as ngspice names it."""
     outside = port_nets(subckts, cell, nodes)
@@ -210,9 +228,9 @@ def selft_lines(paths, parameter):
         yield line
 
 
-def write_selft_cells(corner, path, parameter="hbt_selft"):
+def write_selft_cells(corner, path, parameter="hbt_selft", top=ROOT / "spice" / "molvane.sp"):
     """The corner's cells and the hand-written levels, with each npn13G2's selft={parameter}."""
-    lines = selft_lines([corner.netlist, ROOT / "spice" / "molvane.sp"], parameter)
+    lines = selft_lines([corner.netlist, top], parameter)
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -19,8 +19,8 @@ Xwil_n split_n car_in_n aux_split_n gnd wilkinson
 * CARRIER INPUT
 Xmatch_car_p car_in_p car_wire_p gnd inmatch ls=60p cp=91f
 Xmatch_car_n car_in_n car_wire_n gnd inmatch ls=60p cp=91f
-Xlb_car_p car_wire_p car_base_p lq l=20p     $ base wiring estimate
-Xlb_car_n car_wire_n car_base_n lq l=20p     $ base wiring estimate
+Xlb_car_p car_wire_p car_base_p lq l=24p     $ drawn run, pin through Cin and Cstab to the base bars
+Xlb_car_n car_wire_n car_base_n lq l=24p     $ drawn run, pin through Cin and Cstab to the base bars
 
 * AUXILIARY INPUT
 * The 60 degree offset was set by sweeping it at full drive for the lowest
@@ -37,18 +37,17 @@ Xcar car_base_p car_base_n car_p car_n vcc car_ve_p car_ve_n gnd en car_cb car_v
 Xaux aux_base_p aux_base_n aux_p aux_n vbias vcc aux_ve_p aux_ve_n gnd aux_cb aux_vcasc aux_core
 
 * WIRING INDUCTANCE
-* The whole IP still simulates the cores' schematics, so these are the plan's
-* estimates. The drawn cores' own runs, and the feed retune that the drawn
-* carrier needs, wait for the cores to be put back (see the pending list).
+* The extraction gives capacitance only, so the carrier's drawn runs stay here
+* as inductance. The auxiliary's are still the plan's estimates.
 * The p and n groups of each core face each other across the centre line, so a
 * side reaches the gap between ve_p and ve_n through a few um of wide plate.
-Xle_car_p car_ve_p car_ve lq l=1p             $ emitter wiring estimate, side p
-Xle_car_n car_ve_n car_ve lq l=1p             $ emitter wiring estimate, side n
+Xle_car_p car_ve_p car_ve lq l=1.5p           $ drawn run, 2.6 um of plate to the gap, side p
+Xle_car_n car_ve_n car_ve lq l=1.5p           $ drawn run, 2.6 um of plate to the gap, side n
 Xle_car car_ve gnd lq l=8p                   $ shared emitter return estimate
 Xle_aux_p aux_ve_p aux_ve lq l=1p             $ emitter wiring estimate, side p
 Xle_aux_n aux_ve_n aux_ve lq l=1p             $ emitter wiring estimate, side n
 Xle_aux aux_ve gnd lq l=8p                   $ shared emitter return estimate
-Xlcb_car car_vcasc car_cb lq l=10p           $ cascode-base wiring estimate
+Xlcb_car car_vcasc car_cb lq l=8.5p          $ drawn run, follower to the cb plate and the Rstop halves
 Xlcb_aux aux_vcasc aux_cb lq l=10p           $ cascode-base wiring estimate
 
 * SUPPLY FEED
@@ -58,8 +57,12 @@ Xls_car vcc feed_car lq l=6p                 $ supply wiring estimate
 Xls_aux vcc feed_aux lq l=6p                 $ supply wiring estimate
 
 * OUTPUT COMBINER
-Xinv_p car_p node_a_p feed_car gnd inverter lfeed=240p cinv=5f
-Xinv_n car_n node_a_n feed_car gnd inverter lfeed=240p cinv=5f
+* The carrier's feed is tuned for its extracted output. At slow_hot 170 to
+* 260 pH moved S21 from 3.34 to 4.07 dB, Psat from 14.0 to 12.3 dBm and
+* zcar_ratio from 0.70 to 0.79. With both drawn cores 200 pH left 2.9 dB at
+* slow_cold, so 230 pH, which keeps zcar_ratio at 0.78 and 12.6 dBm.
+Xinv_p car_p node_a_p feed_car gnd inverter lfeed=230p cinv=5f
+Xinv_n car_n node_a_n feed_car gnd inverter lfeed=230p cinv=5f
 Xoff_p aux_p node_a_p feed_aux gnd aux_offset lfeed=62p deg=10
 Xoff_n aux_n node_a_n feed_aux gnd aux_offset lfeed=62p deg=10
 Xtr_p node_a_p rf_outp gnd transformer

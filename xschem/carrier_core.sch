@@ -9,7 +9,6 @@ T {INPUT, CE AND CB GROUPS, SIDE N} 1120 -700 0 0 0.3 0.3 {}
 T {ENABLE SHUNT} 2300 -700 0 0 0.3 0.3 {}
 T {BIAS MIRROR} 2660 -700 0 0 0.3 0.3 {}
 T {CASCODE BASE FOLLOWER} 3420 -700 0 0 0.3 0.3 {}
-T {WIRE LOADS} 5080 100 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 1 {name=p1 lab=inp}
 C {iopin.sym} 2100 -160 0 0 {name=p2 lab=inn}
 C {iopin.sym} -300 -500 0 1 {name=p3 lab=outp}
@@ -22,7 +21,7 @@ C {iopin.sym} 2300 -200 0 1 {name=p9 lab=en}
 C {iopin.sym} 900 -540 0 0 {name=p10 lab=cb}
 C {iopin.sym} 4940 -200 0 0 {name=p11 lab=vcasc}
 N -300 -600 3940 -600 {lab=vcc}
-N -300 260 5400 260 {lab=gnd}
+N -300 260 4800 260 {lab=gnd}
 N -300 -160 -210 -160 {lab=inp}
 C {sg13g2_pr/cap_rfcmim.sym} -180 -160 1 0 {name=Cin_p model=cap_rfcmim w=10.5u l=10.5u wfeed=5u spiceprefix=X}
 C {lab_pin.sym} -180 -190 0 0 {name=l39 sig_type=std_logic lab=gnd}
@@ -192,47 +191,63 @@ N 2580 -330 2580 -380 {lab=ref}
 N 2580 -380 2800 -380 {lab=ref}
 T {pulls ref low
 when en is low} 2590 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 -540 0 0 {name=Rref_ppd w=2u l=3.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -540 0 0 {name=Rref_ppd w=4u l=1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2800 -600 2800 -570 {lab=vcc}
 N 2800 -510 2800 -480 {lab=ref_mid}
 C {lab_pin.sym} 2800 -500 0 0 {name=l21 sig_type=std_logic lab=ref_mid}
-C {sg13g2_pr/rhigh.sym} 2800 -450 0 0 {name=Rref_high w=3u l=1.1u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-T {about 490 ohm, rppd share
+C {sg13g2_pr/rhigh.sym} 2800 -450 0 0 {name=Rref_high w=3.2u l=1.1u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {about 80 ohm, rppd share
 of the reference resistor} 2620 -580 0 0 0.2 0.2 {}
-T {rhigh share raises
-the current when hot} 2910 -480 0 0 0.2 0.2 {}
+T {about 480 ohm; the rhigh share raises
+the current when hot, so the CE groups
+draw 22 mA at slow_hot and 19 mA at tt} 2910 -480 0 0 0.2 0.2 {}
 N 2690 -380 2690 -360 {lab=ref}
-C {sg13g2_pr/cap_cmim.sym} 2690 -330 0 0 {name=Cref model=cap_cmim w=88.5u l=38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2690 -330 0 0 {name=Cref model=cap_cmim w=55u l=61u m=2 spiceprefix=X}
 N 2690 -300 2690 -280 {lab=gnd}
 C {lab_pin.sym} 2690 -280 0 0 {name=l45 sig_type=std_logic lab=gnd}
-T {about 5 pF, dominant pole;
-ref rises slowly at enable,
-so the CE bases never overshoot;
-88.5 x 38 um, the area of 58 x 58,
-so it spans the core's height} 2420 -540 0 0 0.2 0.2 {}
+T {about 10 pF, dominant pole, sized with
+the reference current, which sets the
+mirror loop's crossover; ref rises slowly
+at enable, so the CE bases never overshoot;
+two 55 x 61 um plates span the core's
+height, since one device may hold at
+most 5625 um2 of MIM} 2380 -560 0 0 0.2 0.2 {}
 N 2800 -420 2800 -400 {lab=ref}
 N 2800 -400 2800 -380 {lab=ref}
 N 2800 -380 2800 -330 {lab=ref}
 C {lab_pin.sym} 2800 -400 0 0 {name=l22 sig_type=std_logic lab=ref}
-C {sg13g2_pr/npn13G2.sym} 2820 -300 0 1 {name=Qref model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2820 -300 0 1 {name=Qref1 model=npn13G2 spiceprefix=X Nx=1}
 N 2800 -270 2800 -240 {lab=gnd}
 C {lab_pin.sym} 2800 -240 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2800 -300 0 0 {name=l24 sig_type=std_logic lab=gnd}
-T {one emitter
-against 16 a side} 2660 -250 0 0 0.2 0.2 {}
+T {two Nx = 1 instances, one a
+side in the layout; the kit's
+draw per instance spreads the
+mirror ratio 8.7% at 1 sigma} 2420 -60 0 0 0.2 0.2 {}
 N 2840 -300 2880 -300 {lab=ref_base}
+N 2880 -300 2920 -300 {lab=ref_base}
+C {sg13g2_pr/npn13G2.sym} 2940 -300 0 0 {name=Qref2 model=npn13G2 spiceprefix=X Nx=1}
+N 2960 -400 2960 -330 {lab=ref}
+C {lab_pin.sym} 2960 -300 0 1 {name=l46 sig_type=std_logic lab=gnd}
+N 2960 -270 2960 -240 {lab=gnd}
+C {lab_pin.sym} 2960 -240 0 1 {name=l47 sig_type=std_logic lab=gnd}
 C {lab_wire.sym} 2850 -300 0 0 {name=l25 sig_type=std_logic lab=ref_base}
 N 2880 -300 2880 -180 {lab=ref_base}
 N 2880 -180 2880 50 {lab=ref_base}
-C {sg13g2_pr/cap_cmim.sym} 2850 -180 1 0 {name=Csense model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2850 -180 1 0 {name=Csense model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+T {about 10 fF, filters the bases'
+even harmonics; more would pull
+the sense pole down towards the
+mirror loop's crossover} 2975 -180 0 0 0.2 0.2 {}
 N 2820 -180 2800 -180 {lab=gnd}
 N 2800 -240 2800 -180 {lab=gnd}
-T {Qref senses the CE bases,
+T {Qref1 and Qref2 sense the CE bases,
 so the loop holds their DC
 level under drive} 2680 -140 0 0 0.2 0.2 {}
 N 2960 -200 2960 100 {lab=bias}
 C {sg13g2_pr/npn13G2.sym} 3100 -400 0 0 {name=Qbuffer model=npn13G2 spiceprefix=X Nx=1}
-N 2800 -400 3080 -400 {lab=ref}
+N 2800 -400 2960 -400 {lab=ref}
+N 2960 -400 3080 -400 {lab=ref}
 N 3120 -430 3120 -600 {lab=vcc}
 C {lab_pin.sym} 3120 -400 0 1 {name=l26 sig_type=std_logic lab=gnd}
 T {supplies the CE
@@ -302,23 +317,3 @@ T {undamped 220 fF for the
 even harmonics of the
 CB base current, RF MIM
 for its feed inductance} 4910 -160 0 0 0.2 0.2 {}
-C {capa.sym} 5100 210 0 0 {name=Cw_mid_p value=4f m=1 lvs_ignore=open}
-C {capa.sym} 5160 210 0 0 {name=Cw_out_p value=6f m=1 lvs_ignore=open}
-C {capa.sym} 5220 210 0 0 {name=Cw_mid_n value=4f m=1 lvs_ignore=open}
-C {capa.sym} 5280 210 0 0 {name=Cw_out_n value=6f m=1 lvs_ignore=open}
-C {capa.sym} 5340 210 0 0 {name=Cw_bias value=5f m=1 lvs_ignore=open}
-C {capa.sym} 5400 210 0 0 {name=Cw_vcasc value=10f m=1 lvs_ignore=open}
-N 5100 240 5100 260 {lab=gnd}
-N 5160 240 5160 260 {lab=gnd}
-N 5220 240 5220 260 {lab=gnd}
-N 5280 240 5280 260 {lab=gnd}
-N 5340 240 5340 260 {lab=gnd}
-N 5400 240 5400 260 {lab=gnd}
-C {lab_pin.sym} 5100 180 0 0 {name=l33 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} 5160 180 0 0 {name=l34 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 5220 180 0 0 {name=l35 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 5280 180 0 0 {name=l36 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 5340 180 0 0 {name=l37 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 5400 180 0 0 {name=l38 sig_type=std_logic lab=vcasc}
-T {wire-load estimates for the schematic
-runs, ignored by LVS} 5080 130 0 0 0.2 0.2 {}

@@ -56,8 +56,8 @@ or bias stays a stated estimate in spice/doherty.sp beside the element:
 
 Extraction gives capacitance only, so the inductance of each emitter, base
 and cascode-base run stays a stated estimate in spice/doherty.sp beside its
-element. The whole IP still uses the plan's estimates; the drawn floorplans'
-runs are given under Drawn cores, for when the cores are put back.
+element. The carrier's are its drawn floorplan's runs; the auxiliary's are
+still the plan's estimates until it is redrawn (see Drawn cores).
 - en (carrier): the carrier's base loop is off while en is low.
 
 ## Results
@@ -68,9 +68,10 @@ the mismatch samples, the real-number model and the plots. Its results table,
 repeated below, and its plots are written by `make datasheet` from the sign-off
 run that `make check` leaves in build/signoff/molvane; the committed tables
 come from `.ci/run` on a clean clone with an empty HOME, whose folder and
-commit the note under the table names. The whole IP is still simulated on
-the schematic cores; the rows of the drawn cores are judged in their own
-configurations (see Drawn cores).
+commit the note under the table names. The whole IP simulates the drawn
+and extracted carrier_core and the auxiliary's schematic, so the table marks
+its figures "carrier_core extracted". The drawn cores' own rows are judged in
+their configurations (see Drawn cores).
 
 <!-- generated: results -->
 Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
@@ -116,7 +117,7 @@ along its whole length, and the CB group is stacked outward of it.
 
 | core | floorplan | area | wiring (extracted) |
 |---|---|---|---|
-| carrier_core | two Nx = 8 CE and two Nx = 8 CB devices a side; Qref on the centre line beside the CE groups; input RC networks to the left, cascode follower and Rstop halves at the groups' right end, bias mirror further right | 17,582 um2 | 405.5 fF |
+| carrier_core | two Nx = 8 CE and two Nx = 8 CB devices a side; the reference pair Qref1 and Qref2, one a side beside the RF groups, with Csense beside them; input RC networks to the left, cascode follower and Rstop halves at the groups' right end, bias mirror further right with the bias line shielded under the cascode bypass | 18,944 um2 | 422.4 fF |
 | aux_core | two rows of 12 unit transistors a side at the centre line with a shorted dummy at each row end, the units' input capacitors and feeds outward in four rows of six, the three CB devices a side at the row end beside the follower | 47,433 um2 | 958.0 fF |
 
 ![carrier_core](doc/carrier_core.png)
@@ -125,11 +126,21 @@ along its whole length, and the CB group is stacked outward of it.
 
 Each core's own configuration (signoff/carrier_core.toml, signoff/aux_core.toml)
 runs the kit's DRC, LVS against the LVS view and extraction (capacitance
-only), then judges its row on the extracted netlist of that core with the
-other core as schematic. The planted layout fault leaves out the via that ties
-each side's CB base line to the link across the centre line, and LVS catches
-it. The whole IP is not yet judged on the drawn cores: the pending list gives
-what putting each one back showed.
+only) of both cores, then judges its row on the extracted netlists of both.
+Its sparam bench (benches/core_sparam.py) holds only the RF path, both cores
+and the passives of the level above. The auxiliary's vbias comes from a source
+behind the DAC's output resistance at that corner (8.3, 24.3, 10.5 and
+3.0 ohm at tt, slow_hot, slow_cold and fast_cold, from operating points of
+the DAC's schematic at the trimmed code), and the bench moves that source
+until the auxiliary draws the target law's current within 1 %. The planted
+layout fault leaves out the via that ties each side's CB base line to the
+link across the centre line, and LVS catches it.
+
+The carrier is put back: the whole IP simulates its extracted netlist, with
+the runs below as inductance in the level above and the carrier's inverter
+feed retuned from 240 to 230 pH for its extracted output. The auxiliary
+keeps its schematic in the whole IP until it is redrawn with one base bar a
+side; the pending list gives what putting the present drawing back showed.
 
 From the drawn floorplans, the runs that the level above keeps as lumped
 inductance come to (straight-bar estimate, a run fed along its length taken
@@ -215,6 +226,13 @@ the error against it.
   sample keeps its draw. Their operating points run with self-heating off
   and each HBT's dtemp set from its own dissipation; with self-heating on,
   .op of the whole IP could run for many minutes in gmin stepping.
+- The whole IP's transients, calibrate and midcode, run the same way
+  (benches/dtemp.py): with self-heating on, the extracted carrier's floating
+  resistor-body nets stop the operating point. For calibrate the en-high
+  operating point comes from the trim search, with the logic and its output
+  bridge replaced by the trim sources. Both decks expand the same instances
+  in the same order, so a mismatch sample's draws agree, and the bench checks
+  every HBT's area in both runs.
 - The power stair runs with self-heating off and each HBT's dtemp set from
   its own mean dissipation, updated window by window until Pout moves by
   less than 0.05 dB, so psat_dbm and pae_backoff_pct are thermally settled
@@ -229,8 +247,9 @@ the error against it.
   rules judge a whole chip and were not run), and an Nx = 8 PCell extracts as
   one device that keeps its schematic name.
 - A drawn core is matched in LVS against its LVS view, the schematic netlisted
-  without its Cw wire-load estimates (build/xschem/lvs/). The whole IP still
-  simulates the schematics with those estimates until the cores are put back.
+  without its Cw wire-load estimates (build/xschem/lvs/). The carrier's
+  schematic has no estimates left, since the whole IP simulates its
+  extraction; the auxiliary's keeps them until it is put back.
 - Every run uses a charge tolerance of 1e-15, without which the carrier's
   turn-on at en stops the transient at slow_hot and fast_cold.
 
@@ -316,7 +335,7 @@ given on the pending list.
 | spice/ | hand-written levels: passives.sp, doherty.sp, molvane.sp |
 | rtl/ | cal_search.sv, the binary search; molvane_model.sv, the real-number model |
 | flow/ | the kit's stock OpenROAD flow for cal_search: configuration, constraints and flow/run.py |
-| benches/ | calibrate, midcode, loops, dac_window and dac_step decks; sparam, power and model command benches; trim.py; the logic testbench and the reset test with rtl_bench.py, which runs them |
+| benches/ | calibrate and midcode decks, run by dtemp.py; loops, dac_window and dac_step decks; sparam, power, model and core_sparam command benches; trim.py; the logic testbench and the reset test with rtl_bench.py, which runs them |
 | rfmeas/ | measurement code: raw files, tones, power stair, S-parameters, OFDM signal and EVM |
 | tests/ | pytest cases, sequence runs, planted faults |
 | signoff/ | sign-off configurations (molvane, carrier_core, aux_core), locked limits copies, pending list |

@@ -73,9 +73,10 @@ low pulse on en (at least 1 ns at the pin) always forces a new search.
 ## Results
 
 Every row of the specification with its figure at each corner. Rows marked
-schematic come from the transistor schematics with their wire-load estimates,
-model rows from the real-number model, RTL rows from the calibration logic in
-Icarus and the flow rows from the routed logic. A range is the spread over the
+carrier_core extracted come from the whole IP with the drawn carrier's
+extracted netlist and the other cells' transistor schematics with their
+wire-load estimates, model rows from the real-number model, RTL rows from
+the calibration logic in Icarus and the flow rows from the routed logic. A range is the spread over the
 fixed-seed mismatch samples of that corner. Limits are the specification's.
 
 <!-- generated: results -->
@@ -120,13 +121,13 @@ settled at each level:
 
 ## Quiescent power over mismatch
 
-The carrier's mirror reference is one npn13G2 instance against four CE
-instances, and the kit draws about 10 % of current mismatch for every
-instance, so the carrier current, and with it the quiescent power, spreads
-by about 11 % at 1 sigma. The row is judged at the nominal run, and the
-design aims at every tt sample within 70 mW, which one sample misses. A
-reference of more instances is the planned fix. The calibration runs of the
-mismatch samples give:
+The kit draws about 10 % of current mismatch for every npn13G2 instance,
+whatever its size. The carrier's mirror reference is two Nx = 1 instances
+against four CE instances, so the carrier current, and with it the quiescent
+power, spreads by about 8.7 % at 1 sigma (11 % with the single reference of
+the earlier revision). The row is judged at the nominal run, and the design
+aims at every tt sample within 70 mW. The calibration runs of the mismatch
+samples give:
 
 <!-- generated: quiescent -->
 Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
@@ -194,24 +195,27 @@ Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2
 The schematics are simulated with estimated wire loads, capacitors named Cw
 in each leaf cell, which are removed from a cell once it is drawn and put
 back. The wiring inductance that extraction cannot give stays a stated
-estimate in the RF path beside its element:
+estimate in the RF path beside its element. The carrier is put back, so its
+runs are those of its drawn floorplan and it has no wire loads left:
 
 | run | estimate |
 |---|---|
-| carrier and auxiliary base wiring, a side | 20 pH |
-| emitter plate to the ve gap, a side | 1 pH |
+| carrier input pin to the bases, a side (drawn) | 24 pH |
+| carrier emitter plate to the ve gap, a side (drawn) | 1.5 pH |
+| carrier cascode-base run (drawn) | 8.5 pH |
+| auxiliary base wiring, a side | 20 pH |
+| auxiliary emitter plate to the ve gap, a side | 1 pH |
 | shared emitter return, a core | 8 pH |
-| cascode-base wiring, a core | 10 pH |
+| auxiliary cascode-base wiring | 10 pH |
 | supply feed, a core | 6 pH, bypassed by a 40 x 40 um cap_cmim |
-| carrier_core wire loads | 4 fF on each mid node, 6 fF on each output, 5 fF on the mirror's bias node, 10 fF on vcasc |
 | aux_core wire loads | 6 fF on each mid node and output, 10 fF on vbias and on vcasc |
 | bias_dac wire loads | 20 fF on the follower's drive, 10 fF on the string's top and tap, 30 fF on vbias |
 | replica wire loads | 20 fF on vbias, 15 fF on the replica collectors (the PMOS diode) and on iref, 10 fF on sense and ref |
 | comparator wire loads | 3 fF on each StrongARM output, 5 fF on the inverted clock, 2 fF on each latch node |
 
-Both cores are drawn (see the layout pictures below). Their floorplans' own
-runs are smaller than some of these estimates and larger than others; the
-whole IP is judged with the estimates until the drawn cores are put back.
+Both cores are drawn (see the layout pictures below). The auxiliary's drawn
+runs differ from its estimates, and the whole IP keeps its schematic until it
+is redrawn with one base bar a side and put back.
 
 ## Layout
 
