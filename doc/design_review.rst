@@ -305,10 +305,14 @@ listed as not yet run.
      - calibrate and midcode (benches/dtemp.py) at every corner with the
        drawn carrier, with mismatch for calibrate, in CI. On the schematic at
        tt the dtemp run gave the self-heated run's code (30), pq_mw 63.492
-       against 63.491 and aux_iq_err_pct -1.546 against -1.590, because its
-       ideal search settles the auxiliary's rise one code above. The bench
+       against 63.491 and aux_iq_err_pct -1.546 against -1.590. The small
+       difference comes from the operating point's ideal search, which
+       settles the auxiliary's rise one code above (signoff sim
+       calibrate at tt on the schematic, scratch runs of this revision). The
+       bench
        checks that every HBT's mismatch draw is the same in its operating
-       point and its transient.
+       point and its transient. In CI the 36 calibrate runs took 148 to
+       253 CPU s each (.ci/run on a clean clone of commit 82bee96).
    * - R15
      - The analog configurations' bench also simulated the undrawn DAC,
        replica and comparator, so signoff held gain and mu as met only on the
@@ -318,7 +322,9 @@ listed as not yet run.
        The auxiliary's vbias comes from a bench source behind the DAC's
        output resistance at that corner, searched to the target current.
      - carrier_core.toml and aux_core.toml end SIGNOFF PASS in CI
-       (benches/core_sparam.py)
+       (benches/core_sparam.py): gain 6.63, 3.58, 3.31 and 9.37 dB and mu
+       1.020 to 1.023 at tt, slow_hot, slow_cold and fast_cold, 17 to 62 CPU s
+       a run (.ci/run on a clean clone of commit 82bee96)
    * - R16
      - With the drawn carrier the mirror's phase margin at fast_cold fell to
        49.3 degrees, as ref_base and bias picked up capacitance to vcc and
@@ -327,8 +333,10 @@ listed as not yet run.
      - bias_stability at fast_cold; an ideal ground assumed
      - ref_base and bias are routed clear of vcc and casc_damp. Rings,
        dummies and taps are strapped to ground metal.
-     - loops at every corner with the drawn carrier in CI (61.0 degrees at
-       fast_cold before the sign-off run, against 49.3); LVS of the carrier.
+     - loops at every corner with the drawn carrier in CI: 72.9, 90.5, 75.2
+       and 61.0 degrees at tt, slow_hot, slow_cold and fast_cold, against
+       49.3 at fast_cold before (.ci/run on a clean clone of commit 82bee96);
+       LVS of the carrier.
        The auxiliary's straps come with its redraw (not run yet)
    * - R17
      - One reference instance against four CE instances spread the
@@ -339,7 +347,8 @@ listed as not yet run.
        11 %. A larger rhigh share in the reference resistor lowers the
        carrier current at 27 C by about 10 % while slow_hot keeps its own.
      - calibrate's pq_mw for every mismatch sample, in the datasheet's
-       quiescent table
+       quiescent table: 54.9 to 66.0 mW over the 8 tt samples (60.0
+       nominal), .ci/run on a clean clone of commit 82bee96
    * - R18
      - Claimed that whole-IP rows would be held as schematic once a core is
        drawn. A probe configuration showed they pass, with 'schematic'

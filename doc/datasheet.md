@@ -80,25 +80,25 @@ the calibration logic in Icarus and the flow rows from the routed logic. A range
 fixed-seed mismatch samples of that corner. Limits are the specification's.
 
 <!-- generated: results -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci15/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 12:29 UTC, commit 82bee96).
 
 | row | unit | limit | tt | slow_hot | slow_cold | fast_cold | figure from | status |
 |---|---|---|---|---|---|---|---|---|
-| gain | dB | at least 3 | 8.058 | 4.378 | 5.135 | 11.03 | schematic | met |
-| psat | dBm | at least 11 | 16.17 | 13.14 | 13.47 | 17.68 | schematic | met |
-| pae_backoff | % | at least 2.5 | 8.494 | 3.748 | 4.858 | 10.82 | schematic | met |
-| pae_backoff_stretch | % | at least 5 | 8.494 | 3.748 | 4.858 | 10.82 | schematic | stretch, missed |
-| mu |  | at least 1 | 1.021 | 1.020 | 1.020 | 1.023 | schematic | met |
-| function_tt |  | at most 0.8 | 0.7035 |  |  |  | schematic | met |
-| function |  | at most 0.8 | 0.7035 | 0.7899 | 0.6227 | 0.6837 | schematic | met |
-| calibration_tt | % | -30 to 30 | -1.592 |  |  |  | schematic | met |
-| aux_iq | % | -30 to 30 | -9.684 to 3.413 | -1.129 to 10.12 | -4.858 to 8.409 | -18.88 to -2.316 | schematic | met |
-| aux_iq_midcode | % | printed | 10.31 | -25.27 | 1.894 | 69.64 | schematic | printed |
-| cal_time | us | at most 5 | 1.831 | 1.831 | 1.831 | 1.831 | schematic | met |
-| quiescent_power | mW | at most 70 | 63.67 |  |  |  | schematic | met |
-| bias_stability | deg | at least 45 | 67.76 | 85.09 | 70.53 | 55.80 | schematic | met |
-| model_psat | dB | -1 to 1 | -0.003541 | -0.001257 | -0.004761 | -0.005090 | model | met |
-| evm | % | at most 3 | 2.068 | 3.434 | 2.579 | 1.720 | model | stretch, missed |
+| gain | dB | at least 3 | 7.390 | 4 | 3.813 | 10.39 | carrier_core extracted | met |
+| psat | dBm | at least 11 | 15.79 | 12.62 | 14.95 | 17.03 | carrier_core extracted | met |
+| pae_backoff | % | at least 2.5 | 8.061 | 3.287 | 4.825 | 10.28 | carrier_core extracted | met |
+| pae_backoff_stretch | % | at least 5 | 8.061 | 3.287 | 4.825 | 10.28 | carrier_core extracted | stretch, missed |
+| mu |  | at least 1 | 1.021 | 1.020 | 1.020 | 1.023 | carrier_core extracted | met |
+| function_tt |  | at most 0.8 | 0.7116 |  |  |  | carrier_core extracted | met |
+| function |  | at most 0.8 | 0.7116 | 0.7770 | 0.5591 | 0.7317 | carrier_core extracted | met |
+| calibration_tt | % | -30 to 30 | -1.517 |  |  |  | carrier_core extracted | met |
+| aux_iq | % | -30 to 30 | -0.05983 to 12.23 | 6.167 to 17.89 | 0.1342 to 13.61 | -13.53 to 9.544 | carrier_core extracted | met |
+| aux_iq_midcode | % | printed | 10.34 | -25.13 | 1.719 | 69.45 | carrier_core extracted | printed |
+| cal_time | us | at most 5 | 1.831 | 1.831 | 1.831 | 1.831 | carrier_core extracted | met |
+| quiescent_power | mW | at most 70 | 60.04 |  |  |  | carrier_core extracted | met |
+| bias_stability | deg | at least 45 | 72.85 | 90.52 | 75.22 | 60.99 | carrier_core extracted | met |
+| model_psat | dB | -1 to 1 | -0.01132 | -0.008275 | -0.008738 | -0.01073 | model | met |
+| evm | % | at most 3 | 2.374 | 3.347 | 2.308 | 1.667 | model | stretch, missed |
 | logic_bench |  | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset |  | at most 0 | 0 |  |  |  | RTL | met |
 | flow_setup | ns | at least 0 | 8.600 |  |  |  | routed logic | met |
@@ -130,14 +130,14 @@ aims at every tt sample within 70 mW. The calibration runs of the mismatch
 samples give:
 
 <!-- generated: quiescent -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci15/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 12:29 UTC, commit 82bee96).
 
 | corner | runs | nominal, mW | lowest, mW | highest, mW | above 70 mW |
 |---|---|---|---|---|---|
-| tt | 9 | 63.7 | 57.3 | 81.9 | 1 |
-| slow_hot | 9 | 60.2 | 54.4 | 76.2 | 1 |
-| slow_cold | 9 | 32.3 | 29.3 | 40.9 | 0 |
-| fast_cold | 9 | 74.1 | 66.6 | 94.9 | 8 |
+| tt | 9 | 60.0 | 54.9 | 66.0 | 0 |
+| slow_hot | 9 | 61.4 | 56.3 | 66.7 | 0 |
+| slow_cold | 9 | 28.7 | 26.6 | 31.2 | 0 |
+| fast_cold | 9 | 68.8 | 62.7 | 76.2 | 2 |
 <!-- end of generated: quiescent -->
 
 ## Real-number model
@@ -180,14 +180,14 @@ symbols from a fixed seed), at 1 dBm average output power, after a single
 complex gain correction.
 
 <!-- generated: model -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci2/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 07:02 UTC, commit 97a52bd).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci15/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 12:29 UTC, commit 82bee96).
 
 | corner | Psat, transistors, dBm | Psat, model, dBm | model minus transistors, dB | EVM, % | bench CPU, s |
 |---|---|---|---|---|---|
-| tt | 16.17 | 16.17 | -0.004 | 2.07 | 357 |
-| slow_hot | 13.10 | 13.10 | -0.001 | 3.43 | 418 |
-| slow_cold | 13.48 | 13.47 | -0.005 | 2.58 | 440 |
-| fast_cold | 17.68 | 17.68 | -0.005 | 1.72 | 338 |
+| tt | 15.79 | 15.78 | -0.011 | 2.37 | 340 |
+| slow_hot | 12.54 | 12.53 | -0.008 | 3.35 | 342 |
+| slow_cold | 14.95 | 14.94 | -0.009 | 2.31 | 425 |
+| fast_cold | 17.03 | 17.02 | -0.011 | 1.67 | 363 |
 <!-- end of generated: model -->
 
 ## Wiring estimates
