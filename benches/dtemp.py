@@ -1,7 +1,5 @@
-import math
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,12 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim
-from rfmeas.bench import (ERROR, ROOT, Corner, Hierarchy, Ngspice, SimulationError, printed,
-                          write_selft_cells)
+from rfmeas.bench import (ROOT, Corner, Hierarchy, Ngspice, SimulationError, printed,
+                          printed_figures, run_batch, write_selft_cells)
 from rfmeas.netlist import NetlistError, instances, port_nets, read_subckts
 
 IP_INCLUDE = r"\.include\s+\$ROOT/spice/molvane\.sp"
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
 class DeckError(ValueError):
@@ -159,34 +156,6 @@ def operating_point(path, log, hierarchy, instance, search, vdd_low):
     return rise, code, [values[area(device)] for device in hierarchy.hbts], cpu
 
 
-def transient(path, log):
-    """Batch run of the deck; its printed lines. Messages on stderr go to the log only."""
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    log.write_text(result.stdout + "\n* STDERR\n" + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR.search(line)]
-    if result.returncode or errors:
-        reason = errors[0].strip() if errors else f"exit {result.returncode}"
-        raise SimulationError(f"ngspice: {reason} (see {log})")
-    return result.stdout.splitlines()
-
-
-def figures(lines):
-    found = [match.groups() for match in map(FIGURE.match, lines) if match]
-    if not found:
-        raise SimulationError("the transient printed no figure")
-    values = []
-    for name, text in found:
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimulationError(f"'{name}' is not a number: {text}") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"no valid value for {name}")
-        values.append((name, text))
-    return values
-
-
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: python3 benches/dtemp.py DECK")
@@ -244,7 +213,7 @@ def main():
     run_text = replace_statement(run_text, r"run$", ["run"] + checks)
     run_deck = corner.folder / f"{stem}_run.sp"
     run_deck.write_text(run_text)
-    lines = transient(run_deck, corner.folder / f"{stem}_run.ngspice.log")
+    lines = run_batch(run_deck, corner.folder / f"{stem}_run.ngspice.log")
 
     # Each HBT's area holds its own mismatch draw, so equal areas show that the
     # rises were taken from the same sample as the transient.
@@ -264,7 +233,7 @@ def main():
     if unset:
         raise SimulationError(f"{len(unset)} HBTs ran without their rise, first {unset[0]}")
 
-    values = figures(lines)
+    values = printed_figures(lines)
     with open(corner.folder / f"{stem}_cpu.txt", "w") as log:
         used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
         total = sum(usage.ru_utime + usage.ru_stime for usage in used)

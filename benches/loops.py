@@ -1,11 +1,9 @@
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from rfmeas.bench import ERROR, ROOT, Corner
+from rfmeas.bench import ROOT, Corner, SimulationError, printed_figures, run_batch
 from rfmeas.netlist import probe_emitter
 
 # Each follower's emitter is split from the net that it drives, so that the
@@ -15,7 +13,6 @@ PROBES = [
     ("carrier_core", "xqcasc", "casc_emitter", "carrier_cascode"),
     ("aux_core", "xqcasc", "casc_emitter", "aux_cascode"),
 ]
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
 
 def main():
@@ -35,19 +32,15 @@ def main():
         f".include {corner.header}", f".include {probed}",
         f".include {ROOT / 'spice' / 'molvane.sp'}"])))
 
-    log = corner.folder / "loops.ngspice.log"
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    log.write_text(result.stdout)
-    errors = [line for line in result.stdout.splitlines() if ERROR.search(line)]
-    if result.returncode or errors:
-        sys.exit(f"ngspice failed: {errors[0].strip() if errors else result.returncode} (see {log})")
-    figures = [match.groups() for match in map(FIGURE.match, result.stdout.splitlines()) if match]
+    figures = printed_figures(run_batch(deck, corner.folder / "loops.ngspice.log"))
     if not any(name == "pm_min_deg" for name, _ in figures):
-        sys.exit(f"no pm_min_deg in {log}")
+        sys.exit(f"no pm_min_deg in {corner.folder / 'loops.ngspice.log'}")
     for name, value in figures:
         print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(f"loops: {error}")

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -266,6 +267,37 @@ def deck_head(title, corner):
 # warning: ngspice then steps gmin and goes on. Its failure is what counts.
 ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|stepping failed|aborted|"
                    r"no such vector|no convergence", re.I)
+
+
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
+
+
+def run_batch(deck, log):
+    """Batch run of a deck in its folder; its printed lines. Messages on stderr go to the log only."""
+    deck = Path(deck)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    Path(log).write_text(result.stdout + "\n* STDERR\n" + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR.search(line)]
+    if result.returncode or errors:
+        reason = errors[0].strip() if errors else f"exit {result.returncode}"
+        raise SimulationError(f"ngspice: {reason} (see {log})")
+    return result.stdout.splitlines()
+
+
+def printed_figures(lines):
+    """The 'name = number' lines of a run as (name, text) pairs, refusing none or a non-number."""
+    found = [match.groups() for match in map(FIGURE.match, lines) if match]
+    if not found:
+        raise SimulationError("the run printed no figure")
+    for name, text in found:
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"'{name}' is not a number: {text}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"no valid value for {name}")
+    return found
 
 
 STOP = re.compile(r"^\s*(\d+)\s+stop\b", re.I)

@@ -9,7 +9,7 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dtemp
-from rfmeas.bench import SimulationError
+from rfmeas.bench import SimulationError, printed_figures
 from rfmeas.netlist import read_subckts
 
 
@@ -135,7 +135,7 @@ def test_analog_scope_refuses_another_cell(cases):
 def test_figures_pass_through_as_printed():
     lines = ["@q.xdut.xq1.qnpn13g2[area] = 1.0", "aux_current = 8.8e-04 from= 8e-07 to= 1.2e-06",
              "t_cal_us = 1.83058", "code = 30"]
-    assert dtemp.figures(lines) == [("t_cal_us", "1.83058"), ("code", "30")]
+    assert printed_figures(lines) == [("t_cal_us", "1.83058"), ("code", "30")]
 
 
 @pytest.mark.parametrize("lines, message", [
@@ -145,7 +145,7 @@ def test_figures_pass_through_as_printed():
 ])
 def test_figures_refuse(lines, message):
     with pytest.raises(SimulationError, match=message):
-        dtemp.figures(lines)
+        printed_figures(lines)
 
 
 # COMMAND LINE
