@@ -141,6 +141,8 @@ the runs below as inductance in the level above and the carrier's inverter
 feed retuned from 240 to 230 pH for its extracted output. The auxiliary
 keeps its schematic in the whole IP until it is redrawn with one base bar a
 side; the pending list gives what putting the present drawing back showed.
+Put back, the present drawing loses load modulation at every corner
+(function missed) and misses psat and pae_backoff at slow_hot.
 
 From the drawn floorplans, the runs that the level above keeps as lumped
 inductance come to (straight-bar estimate, a run fed along its length taken

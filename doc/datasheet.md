@@ -75,8 +75,11 @@ low pulse on en (at least 1 ns at the pin) always forces a new search.
 Every row of the specification with its figure at each corner. Rows marked
 carrier_core extracted come from the whole IP with the drawn carrier's
 extracted netlist and the other cells' transistor schematics with their
-wire-load estimates, model rows from the real-number model, RTL rows from
-the calibration logic in Icarus and the flow rows from the routed logic. A range is the spread over the
+wire-load estimates, model rows from the real-number model, RTL rows from the
+calibration logic in Icarus and the flow rows from the routed logic. The
+auxiliary's layout is not put back. With its present drawing in the whole IP,
+function is missed at every corner and psat and pae_backoff at slow_hot, so the
+RF rows hold for the auxiliary's schematic only. A range is the spread over the
 fixed-seed mismatch samples of that corner. Limits are the specification's.
 
 <!-- generated: results -->
