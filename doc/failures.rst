@@ -287,6 +287,15 @@ Layout
   minutes against 161 s on the schematic. The whole IP keeps the carrier's
   schematic in this revision, and the level above stays tuned for it (scratch
   runs of this revision, signoff sim calibrate and midcode).
+- **Wide-line spaces in both cores.** The kit's DRC deck, as the sign-off
+  runs it with the recommended rules on, passed both cores with two spaces
+  beside wide lines that the rules forbid. The auxiliary's ve_p and
+  ve_n TopMetal2 plates, 13.9 um wide, faced each other 2 um apart over
+  108 um, against 5 um beside a TopMetal2 line wider than 5 um over more than
+  50 um (TM2.bR); the gap is now 5 um. The carrier's two Cref bottom plates
+  left a 0.4 um Metal5 slot over 62 um, against 0.6 um beside a line wider
+  than 10 um over more than 10 um (M5.f); the slot is filled, and both
+  plates are one gnd plate.
 
 Model, logic and flow
 ---------------------

@@ -7,7 +7,8 @@ from kit import LAYERS, Sheet, pya
 PITCH = 9.3             # transistor pitch, two per capacitor column
 COLUMNS = 12
 Y_ROWS = (4.9, 12.4)    # emitters of the two CE rows, nearest first
-GAP = 1.0               # half the gap between ve_p and ve_n
+GAP = 2.5               # half the gap between ve_p and ve_n; 5 um beside a wide
+                        # TopMetal2 plate over a long run (TM2.bR)
 BASE_OFFSET = 2.3       # base riser beside its transistor (row 1 right, row 2 left)
 Y_RFEED = 17.5
 Y_VBIAS = 24.5

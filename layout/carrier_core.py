@@ -257,6 +257,9 @@ def mirror_bias(core):
     right = -58.6
     for left in (right - 55.0, right - 111.6):
         core.place("cmim", left, -26.6, w="55u", l="61u")           # Cref
+    # The two bottom plates are one gnd plate: the shield keeps no slot, and
+    # one under 0.6 um beside plates this wide would break M5.f.
+    core.rect("Metal5", right - 56.2, -27.2, right - 55.4, 35.0)
     core.rect("TopMetal1", right - 58.5, -2.0, right - 53.5, 0.0)
     core.stack("Metal1", "Metal5", right - 111.1, -27.1, right - 1.0, -26.7)
     core.rect("TopMetal1", right - 1.0, -2.0, -55.0, 0.0)

@@ -49,7 +49,10 @@ or bias stays a stated estimate in spice/doherty.sp beside the element:
 
 - ve_p, ve_n: each side's CE emitter plate. In both drawn cores the p and n
   groups face each other across the horizontal centre line, and the two
-  plates end at a 2 um gap that the level above bridges along its length.
+  plates end at a gap that the level above bridges along its length: 2 um
+  between the carrier's Metal3 plates, 5 um between the auxiliary's
+  TopMetal2 plates, the kit's space beside a TopMetal2 line wider than 5 um
+  over more than 50 um (TM2.bR).
 - cb: the CB bases of both sides, reached inside the core through a common
   rppd stopper that damps the common mode only; vcasc: the cascode-base
   follower and its bypass.
@@ -112,8 +115,9 @@ figures that are not met with theirs.
 Each core is drawn by one KLayout script (layout/) with the kit's PCells,
 side n mirrored from side p about a horizontal centre line. Each side's CE
 group sits against the centre line with its emitters on a wide plate (ve_p
-above, ve_n below) that ends at a 2 um gap, which the level above bridges
-along its whole length, and the CB group is stacked outward of it.
+above, ve_n below) that ends at a gap (2 um in the carrier, 5 um in the
+auxiliary), which the level above bridges along its whole length, and the CB
+group is stacked outward of it.
 
 | core | floorplan | area | wiring (extracted) |
 |---|---|---|---|
@@ -150,7 +154,7 @@ at its near end plus a third of the rest):
 
 | run | carrier | auxiliary |
 |---|---|---|
-| emitters to the ve gap, a side | 2.6 um across a 35 um Metal3 plate, 1.5 pH | 3.9 to 11.4 um across a 108 um TopMetal2 plate, under 1 pH |
+| emitters to the ve gap, a side | 2.6 um across a 35 um Metal3 plate, 1.5 pH | 2.4 to 9.9 um across a 108 um TopMetal2 plate, under 1 pH |
 | input pin to the bases | 24 pH through the RC network | 18 pH of TopMetal2 spine to the capacitor block's centre, 33 pH to its farthest capacitor |
 | vcasc to the CB bases | 8.5 pH | about 42 pH |
 
