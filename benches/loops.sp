@@ -34,8 +34,11 @@ xload_cmp cmp_n cmp vdd 0 sg13g2_inv_1
 
 * Each ac run solves the operating point again, and with the drawn carrier each
 * one steps gmin. KLU took the slow_hot run from about 300 to 39 CPU s with the
-* same margins.
-.options klu
+* same margins. reltol is eased to 1e-3: at 1e-4 whether the gmin stepping of
+* the slow_hot point succeeds turns on rounding, and it fails for a carrier
+* extraction that differs from another by under 1 fF, while at 1e-3 both pass
+* at every corner with margins that agree to 0.001 degree.
+.options klu reltol=1e-3
 
 .control
 * Each probe is a 0 V source from the loop's driving node (+) into the loop

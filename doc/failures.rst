@@ -159,6 +159,15 @@ Measurement and RF benches
 - **Cells of the RF benches.** The netlist that signoff gives a command bench
   holds only the listed cells, and the first RF benches lacked the comparator
   and the kit buffer. Both are now listed.
+- **Loops operating point at slow_hot.** With the Cref slot of the carrier
+  filled, its extraction lost a 2 aF coupling and moved a few others by under
+  1 fF, and the loops bench's operating point at slow_hot then failed dynamic
+  gmin, true gmin and source stepping at reltol 1e-4 (the clean-clone
+  sign-off run of that revision). The same deck had passed on the previous
+  extraction. The bench now takes reltol 1e-3, at which both extractions pass
+  at every corner, also with one or two 1e-21 F capacitors added between
+  supply and control nets, with the same margins (scratch runs of the bench's
+  decks).
 
 Whole IP
 --------
