@@ -77,24 +77,24 @@ its figures "carrier_core extracted". The drawn cores' own rows are judged in
 their configurations (see Drawn cores).
 
 <!-- generated: results -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci15/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 12:29 UTC, commit 82bee96).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci25b/src/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-24 05:13 UTC, commit 1a7697c).
 
 | row | unit | limit | tt | slow_hot | slow_cold | fast_cold | figure from | status |
 |---|---|---|---|---|---|---|---|---|
 | gain | dB | at least 3 | 7.390 | 4 | 3.813 | 10.39 | carrier_core extracted | met |
 | psat | dBm | at least 11 | 15.79 | 12.62 | 14.95 | 17.03 | carrier_core extracted | met |
-| pae_backoff | % | at least 2.5 | 8.061 | 3.287 | 4.825 | 10.28 | carrier_core extracted | met |
-| pae_backoff_stretch | % | at least 5 | 8.061 | 3.287 | 4.825 | 10.28 | carrier_core extracted | stretch, missed |
+| pae_backoff | % | at least 2.5 | 8.061 | 3.287 | 4.824 | 10.28 | carrier_core extracted | met |
+| pae_backoff_stretch | % | at least 5 | 8.061 | 3.287 | 4.824 | 10.28 | carrier_core extracted | stretch, missed |
 | mu |  | at least 1 | 1.021 | 1.020 | 1.020 | 1.023 | carrier_core extracted | met |
 | function_tt |  | at most 0.8 | 0.7116 |  |  |  | carrier_core extracted | met |
-| function |  | at most 0.8 | 0.7116 | 0.7770 | 0.5591 | 0.7317 | carrier_core extracted | met |
+| function |  | at most 0.8 | 0.7116 | 0.7770 | 0.5592 | 0.7319 | carrier_core extracted | met |
 | calibration_tt | % | -30 to 30 | -1.517 |  |  |  | carrier_core extracted | met |
 | aux_iq | % | -30 to 30 | -0.05983 to 12.23 | 6.167 to 17.89 | 0.1342 to 13.61 | -13.53 to 9.544 | carrier_core extracted | met |
 | aux_iq_midcode | % | printed | 10.34 | -25.13 | 1.719 | 69.45 | carrier_core extracted | printed |
 | cal_time | us | at most 5 | 1.831 | 1.831 | 1.831 | 1.831 | carrier_core extracted | met |
 | quiescent_power | mW | at most 70 | 60.04 |  |  |  | carrier_core extracted | met |
 | bias_stability | deg | at least 45 | 72.85 | 90.52 | 75.22 | 60.99 | carrier_core extracted | met |
-| model_psat | dB | -1 to 1 | -0.01132 | -0.008275 | -0.008738 | -0.01073 | model | met |
+| model_psat | dB | -1 to 1 | -0.01133 | -0.008275 | -0.008789 | -0.01067 | model | met |
 | evm | % | at most 3 | 2.374 | 3.347 | 2.308 | 1.667 | model | stretch, missed |
 | logic_bench |  | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset |  | at most 0 | 0 |  |  |  | RTL | met |
@@ -121,8 +121,12 @@ group is stacked outward of it.
 
 | core | floorplan | area | wiring (extracted) |
 |---|---|---|---|
-| carrier_core | two Nx = 8 CE and two Nx = 8 CB devices a side; the reference pair Qref1 and Qref2, one a side beside the RF groups, with Csense beside them; input RC networks to the left, cascode follower and Rstop halves at the groups' right end, bias mirror further right with the bias line shielded under the cascode bypass | 18,944 um2 | 422.4 fF |
-| aux_core | two rows of 12 unit transistors a side at the centre line with a shorted dummy at each row end, the units' input capacitors and feeds outward in four rows of six, the three CB devices a side at the row end beside the follower | 47,433 um2 | 958.0 fF |
+| carrier_core | two Nx = 8 CE and two Nx = 8 CB devices a side; the reference pair Qref1 and Qref2, one a side beside the RF groups, with Csense beside them; input RC networks to the left, cascode follower and Rstop halves at the groups' right end, bias mirror further right with the bias line shielded under the cascode bypass | 18,944 um2 | 423.1 fF |
+| aux_core | two rows of 12 unit transistors a side at the centre line with a shorted dummy at each row end, the units' input capacitors and feeds outward in four rows of six, the three CB devices a side at the row end beside the follower | 47,433 um2 | 954.3 fF |
+
+Area and wiring are the lvs and pex figures of `signoff run
+signoff/aux_core.toml` in the clean-clone run that the note under the results
+table names.
 
 ![carrier_core](doc/carrier_core.png)
 

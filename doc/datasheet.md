@@ -83,24 +83,24 @@ RF rows hold for the auxiliary's schematic only. A range is the spread over the
 fixed-seed mismatch samples of that corner. Limits are the specification's.
 
 <!-- generated: results -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci15/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 12:29 UTC, commit 82bee96).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci25b/src/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-24 05:13 UTC, commit 1a7697c).
 
 | row | unit | limit | tt | slow_hot | slow_cold | fast_cold | figure from | status |
 |---|---|---|---|---|---|---|---|---|
 | gain | dB | at least 3 | 7.390 | 4 | 3.813 | 10.39 | carrier_core extracted | met |
 | psat | dBm | at least 11 | 15.79 | 12.62 | 14.95 | 17.03 | carrier_core extracted | met |
-| pae_backoff | % | at least 2.5 | 8.061 | 3.287 | 4.825 | 10.28 | carrier_core extracted | met |
-| pae_backoff_stretch | % | at least 5 | 8.061 | 3.287 | 4.825 | 10.28 | carrier_core extracted | stretch, missed |
+| pae_backoff | % | at least 2.5 | 8.061 | 3.287 | 4.824 | 10.28 | carrier_core extracted | met |
+| pae_backoff_stretch | % | at least 5 | 8.061 | 3.287 | 4.824 | 10.28 | carrier_core extracted | stretch, missed |
 | mu |  | at least 1 | 1.021 | 1.020 | 1.020 | 1.023 | carrier_core extracted | met |
 | function_tt |  | at most 0.8 | 0.7116 |  |  |  | carrier_core extracted | met |
-| function |  | at most 0.8 | 0.7116 | 0.7770 | 0.5591 | 0.7317 | carrier_core extracted | met |
+| function |  | at most 0.8 | 0.7116 | 0.7770 | 0.5592 | 0.7319 | carrier_core extracted | met |
 | calibration_tt | % | -30 to 30 | -1.517 |  |  |  | carrier_core extracted | met |
 | aux_iq | % | -30 to 30 | -0.05983 to 12.23 | 6.167 to 17.89 | 0.1342 to 13.61 | -13.53 to 9.544 | carrier_core extracted | met |
 | aux_iq_midcode | % | printed | 10.34 | -25.13 | 1.719 | 69.45 | carrier_core extracted | printed |
 | cal_time | us | at most 5 | 1.831 | 1.831 | 1.831 | 1.831 | carrier_core extracted | met |
 | quiescent_power | mW | at most 70 | 60.04 |  |  |  | carrier_core extracted | met |
 | bias_stability | deg | at least 45 | 72.85 | 90.52 | 75.22 | 60.99 | carrier_core extracted | met |
-| model_psat | dB | -1 to 1 | -0.01132 | -0.008275 | -0.008738 | -0.01073 | model | met |
+| model_psat | dB | -1 to 1 | -0.01133 | -0.008275 | -0.008789 | -0.01067 | model | met |
 | evm | % | at most 3 | 2.374 | 3.347 | 2.308 | 1.667 | model | stretch, missed |
 | logic_bench |  | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset |  | at most 0 | 0 |  |  |  | RTL | met |
@@ -133,7 +133,7 @@ aims at every tt sample within 70 mW. The calibration runs of the mismatch
 samples give:
 
 <!-- generated: quiescent -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci15/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 12:29 UTC, commit 82bee96).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci25b/src/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-24 05:13 UTC, commit 1a7697c).
 
 | corner | runs | nominal, mW | lowest, mW | highest, mW | above 70 mW |
 |---|---|---|---|---|---|
@@ -183,14 +183,14 @@ symbols from a fixed seed), at 1 dBm average output power, after a single
 complex gain correction.
 
 <!-- generated: model -->
-Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci15/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-21 12:29 UTC, commit 82bee96).
+Written by doc/datasheet.py (`make datasheet`) from the sign-off run in /tmp/ci25b/src/build/signoff/molvane (`signoff run signoff/molvane.toml`, finished 2026-12-24 05:13 UTC, commit 1a7697c).
 
 | corner | Psat, transistors, dBm | Psat, model, dBm | model minus transistors, dB | EVM, % | bench CPU, s |
 |---|---|---|---|---|---|
-| tt | 15.79 | 15.78 | -0.011 | 2.37 | 340 |
-| slow_hot | 12.54 | 12.53 | -0.008 | 3.35 | 342 |
-| slow_cold | 14.95 | 14.94 | -0.009 | 2.31 | 425 |
-| fast_cold | 17.03 | 17.02 | -0.011 | 1.67 | 363 |
+| tt | 15.79 | 15.78 | -0.011 | 2.37 | 191 |
+| slow_hot | 12.54 | 12.53 | -0.008 | 3.35 | 209 |
+| slow_cold | 14.95 | 14.94 | -0.009 | 2.31 | 247 |
+| fast_cold | 17.03 | 17.02 | -0.011 | 1.67 | 205 |
 <!-- end of generated: model -->
 
 ## Wiring estimates
